@@ -2,12 +2,11 @@
 
 import os
 import re
-import tomllib
 from pathlib import Path
 
-from .spice import ROOT, SimulationError, kit_root
+from .spice import ROOT, SimulationError
 
-LEAF_CELLS = ("ccii", "rcomp", "tia", "driver", "bias")
+LEAF_CELLS = ("ccii", "ccbias", "rcomp", "tia", "driver", "bias")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 CODE = re.compile(r"^\s*\.param\s+code\s*=\s*\S+\s*$", re.IGNORECASE)
 
@@ -18,7 +17,7 @@ def check_code(code):
     return code
 
 
-def _inline(path, seen):
+def _inline(path, seen, provided):
     path = Path(path).resolve()
     if path in seen:
         raise SimulationError(f"{path} includes itself")
@@ -29,9 +28,9 @@ def _inline(path, seen):
         match = INCLUDE.match(line)
         if match:
             target = (path.parent / match.group(1).strip("'\"")).resolve()
-            if target.parent == (ROOT / "cells").resolve() and target.stem in LEAF_CELLS:
+            if target.parent == (ROOT / "cells").resolve() and target.stem in provided:
                 continue
-            lines.extend(_inline(target, seen | {path}))
+            lines.extend(_inline(target, seen | {path}, provided))
         elif line.strip().lower() == ".end":
             continue
         else:
@@ -39,16 +38,18 @@ def _inline(path, seen):
     return lines
 
 
-def build(bench, header, netlist, code=None, conditions=None):
+def build(bench, header, netlist, code=None, conditions=None, provided=None):
     """The text of a bench deck for one corner and sample.
 
     The leaf cells come from netlist (the file that the sign-off run hands a
     command bench) and the models from header. Other includes are copied in.
     conditions = (temp, vdd) moves the run away from its corner, as the trim
-    at 27 C and 1.2 V must; the later cards win in ngspice.
+    at 27 C and 1.2 V must; the later cards win in ngspice. provided names the
+    leaf cells that netlist holds (default all of them); the other cells are
+    read from cells/ as schematics.
     """
     bench = Path(bench)
-    body = _inline(bench, set())
+    body = _inline(bench, set(), LEAF_CELLS if provided is None else tuple(provided))
     title, body = body[0], body[1:]
     lines = [title, f".include {Path(header).resolve()}"]
     if conditions is not None:
@@ -61,50 +62,6 @@ def build(bench, header, netlist, code=None, conditions=None):
         lines.append(line)
     lines.append(".end")
     return "\n".join(lines) + "\n"
-
-
-def corners():
-    """The corners of the specification's limits, by name."""
-    with open(ROOT / "signoff" / "rebcon.limits.toml", "rb") as handle:
-        limits = tomllib.load(handle)
-    return {corner["name"]: corner for corner in limits["corner"]}
-
-
-def spice_options():
-    """The simulator options that the sign-off configuration gives every run."""
-    with open(ROOT / "signoff" / "rebcon.toml", "rb") as handle:
-        return tomllib.load(handle).get("spice", {}).get("options", "")
-
-
-def write_header(corner, folder):
-    """A model header for a run outside the sign-off, from the corner's definition."""
-    models = kit_root() / "models"
-    process = corner["process"]
-    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
-    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")
-    lines = [
-        f"* {corner['name']}",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib {res}",
-        f".lib {models}/cornerCAP.lib {cap}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]
-    options = spice_options()
-    if options:
-        lines.append(f".options {options}")
-    path = Path(folder) / "header.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def write_netlist(folder):
-    """The leaf cells as one file, for a run outside the sign-off."""
-    text = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in LEAF_CELLS)
-    path = Path(folder) / "cells.spice"
-    path.write_text(text)
-    return path
 
 
 def signoff_inputs():

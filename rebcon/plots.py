@@ -1,6 +1,6 @@
 """Datasheet plots: python3 -m rebcon.plots writes doc/*.png from fresh schematic runs."""
 
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 
 import matplotlib
 
@@ -9,36 +9,34 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import figures
-from .bench import trim
-from .deck import build, corners
 from .prbs import BIT_TIME, START
-from .report import BUILD, setup, workers
-from .spice import ROOT, run
+from .report import BUILD, LOCKED_CORNERS, workers
+from .sim import sim
+from .spice import ROOT
 
 DOC = ROOT / "doc"
 
 
 def trimmed_ac(corner):
-    folder = BUILD / "plots" / corner
-    header, netlist = setup(corner, folder)
-    code = trim(header, netlist, folder).code
+    folders = {}
     for name in ("ac", "input"):
-        run(build(ROOT / "benches" / f"{name}.sp", header, netlist, code=code), folder, name)
-    freq, out = figures.read(folder, "ac.txt", "v(out)")
-    freq_in, z_in = figures.read(folder, "input.txt", "v(in)")
-    return corner, code, freq, out, freq_in, z_in
+        out = BUILD / "plots" / corner / name
+        values = sim(name, corner, out)
+        folders[name] = out / "spec" / name / corner
+    freq, out = figures.read(folders["ac"], "ac.txt", "v(out)")
+    freq_in, z_in = figures.read(folders["input"], "input.txt", "v(in)")
+    return corner, int(values["code"]), freq, out, freq_in, z_in
 
 
 def link_run():
-    folder = BUILD / "plots" / "link"
-    header, netlist = setup("tt", folder)
-    run(build(ROOT / "benches" / "link.sp", header, netlist), folder, "link")
-    return figures.read(folder, "link.txt", "v(out)")
+    out = BUILD / "plots" / "link"
+    sim("link", "tt", out)
+    return figures.read(out / "spec" / "link" / "tt", "link.txt", "v(out)")
 
 
 def main():
-    with ProcessPoolExecutor(workers()) as pool:
-        runs = list(pool.map(trimmed_ac, list(corners())))
+    with ThreadPoolExecutor(workers()) as pool:
+        runs = list(pool.map(trimmed_ac, LOCKED_CORNERS))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for corner, code, freq, out, freq_in, z_in in runs:
         top.semilogx(freq / 1e6, 20 * np.log10(np.abs(out)), label=f"{corner} (code {code})")

@@ -1,189 +1,219 @@
-"""Runs outside the sign-off: the main job at one corner and the recorded sweeps.
+"""Runs outside the sign-off, every one through `signoff sim`.
 
-python3 -m rebcon.report main [CORNER]   every bench at one corner (default tt)
-python3 -m rebcon.report codes           all 16 codes at every corner: Re(Zin) and input-loop margin
-python3 -m rebcon.report noise           noise contributions by device at ss_hot, trimmed code
+python3 -m rebcon.report main [CORNER]    every bench of the configuration at one corner (default tt)
+python3 -m rebcon.report codes            all 16 codes at every corner: Re(Zin) and input-loop margin
+python3 -m rebcon.report noise [CORNER]   noise contributions by device, trimmed (default ff_hot)
+python3 -m rebcon.report mismatch         200 samples of the input bench at tt and at the worst corner
+python3 -m rebcon.report crossings        the shortest benches at the crossings of the ranges
 """
 
 import os
-import re
 import sys
-from concurrent.futures import ProcessPoolExecutor
-from pathlib import Path
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import figures, measure
-from .bench import run_trimmed, trim
-from .deck import build, corners, write_header, write_netlist
-from .spice import ROOT, SimulationError, run
+from .sim import RECORDS, bench_names, read_run, samples, sim, verdicts
+from .spice import ROOT, SimulationError
 
 BUILD = ROOT / "build" / "report"
-PLAIN = {"power": "power", "link": "link", "startup": "startup", "loop_tia": "loop",
-         "loop_driver": "loop", "op": "op"}
-ORDER = ["ac", "input", "psr", "noise", "loop_tia", "loop_driver", "power", "link", "startup", "op"]
-
-
-def setup(corner, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    return write_header(corners()[corner], folder), write_netlist(folder)
-
-
-def one_bench(task):
-    corner, name = task
-    folder = BUILD / corner / name
-    try:
-        header, netlist = setup(corner, folder)
-        if name in figures.TRIMMED:
-            return corner, name, run_trimmed(name, header, netlist, folder)
-        run(build(ROOT / "benches" / f"{name}.sp", header, netlist), folder, name)
-        return corner, name, figures.POST[PLAIN[name]](folder)
-    except (SimulationError, ValueError) as error:
-        return corner, name, {"error": str(error)}
-
-
-def one_code(task):
-    corner, code = task
-    folder = BUILD / "codes" / corner / f"code{code}"
-    try:
-        header, netlist = setup(corner, folder)
-        run(build(ROOT / "benches" / "input.sp", header, netlist, code=code), folder, "input")
-        return corner, code, figures.input_(folder)
-    except (SimulationError, ValueError) as error:
-        return corner, code, {"error": str(error)}
+RUNS = ROOT / "runs"
+LOCKED_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
 def workers():
     return max(1, min(os.cpu_count() or 1, 8))
 
 
+def attempt(task):
+    """Run one signoff sim task; a failure is kept as the task's result."""
+    bench, corner, out, options = task
+    try:
+        return task, sim(bench, corner, out, **options)
+    except (SimulationError, ValueError) as error:
+        return task, {"error": str(error)}
+
+
+def run_all(tasks):
+    with ThreadPoolExecutor(workers()) as pool:
+        return list(pool.map(attempt, tasks))
+
+
+def line(values):
+    return ", ".join(f"{key} = {value:.4g}" for key, value in values.items())
+
+
 def main_job(corner="tt"):
-    with ProcessPoolExecutor(workers()) as pool:
-        results = list(pool.map(one_bench, [(corner, name) for name in ORDER]))
-    print(f"rebcon at {corner}, schematic, trimmed where the bench says so")
-    print(f"{'bench':12} figures")
+    tasks = [(name, corner, BUILD / corner / name, {}) for name in bench_names()]
+    print(f"rebcon at {corner}, every bench of signoff/rebcon.toml through signoff sim")
     failed = False
-    for _, name, values in results:
+    for (name, _, out, _), values in run_all(tasks):
         if "error" in values:
             failed = True
             print(f"{name:12} FAILED: {values['error']}")
-        else:
-            print(f"{name:12} " + ", ".join(f"{key} = {value:.4g}" for key, value in values.items()))
+            continue
+        print(f"{name:12} {line(values)}")
+        for text in verdicts(out):
+            print(f"{'':12} {text}")
     return 1 if failed else 0
 
 
+def write_record(name, lines):
+    text = "\n".join(lines) + "\n"
+    RUNS.mkdir(exist_ok=True)
+    (RUNS / name).write_text(text)
+    print(text)
+
+
 def codes():
-    tasks = [(corner, code) for corner in corners() for code in range(16)]
-    with ProcessPoolExecutor(workers()) as pool:
-        results = list(pool.map(one_code, tasks))
+    tasks = [("input", corner, BUILD / "codes" / corner / f"code{code}", {"environment": {"REBCON_CODE": str(code)}})
+             for corner in LOCKED_CORNERS for code in range(16)]
+    results = {(task[1], int(task[3]["environment"]["REBCON_CODE"])): values for task, values in run_all(tasks)}
     lines = ["# All 16 trim codes at every corner",
              "",
-             "Generated by `make codes` (python3 -m rebcon.report codes): the input bench at each code,",
-             "schematic netlist, nominal devices. Re(Zin) at 10 MHz and the input loop's phase margin.",
+             "Generated by `make codes` (python3 -m rebcon.report codes): the input bench through",
+             "`signoff sim` with REBCON_CODE forcing each code, nominal devices, netlists as the",
+             "configuration gives them. Re(Zin) at 10 MHz and the input loop's phase margin.",
              "",
              "| corner | " + " | ".join(str(code) for code in range(16)) + " |",
              "| --- " * 17 + "|"]
-    worst = {}
+    summary = []
     failed = False
-    for corner in corners():
-        row_rin, row_pm = [], []
-        for found_corner, code, values in results:
-            if found_corner != corner:
-                continue
+    for corner in LOCKED_CORNERS:
+        row_rin, row_pm, rins, margins = [], [], [], []
+        for code in range(16):
+            values = results[(corner, code)]
             if "error" in values:
                 failed = True
                 row_rin.append("fail")
                 row_pm.append("fail")
                 continue
+            rins.append(values["rin_ohm"])
+            margins.append(values["pm_deg"])
             row_rin.append(f"{values['rin_ohm']:.1f}")
             row_pm.append(f"{values['pm_deg']:.0f}")
-            low = worst.setdefault(corner, [np.inf, np.inf])
-            low[0] = min(low[0], values["rin_ohm"])
-            low[1] = min(low[1], values["pm_deg"])
         lines.append(f"| {corner} Re(Zin) Ohm | " + " | ".join(row_rin) + " |")
         lines.append(f"| {corner} margin deg | " + " | ".join(row_pm) + " |")
-    lines += ["", "| corner | lowest Re(Zin) Ohm | lowest margin deg |", "| --- | --- | --- |"]
-    for corner, (rin, margin) in worst.items():
-        lines.append(f"| {corner} | {rin:.1f} | {margin:.1f} |")
-    text = "\n".join(lines) + "\n"
-    (ROOT / "runs").mkdir(exist_ok=True)
-    (ROOT / "runs" / "codes.md").write_text(text)
-    print(text)
+        if rins:
+            summary.append(f"| {corner} | {min(rins):.1f} | {min(margins):.1f} |")
+    lines += ["", "| corner | lowest Re(Zin) Ohm | lowest margin deg |", "| --- | --- | --- |"] + summary
+    if failed:
+        lines += ["", "Runs marked fail did not finish; their logs are under build/report/codes."]
+    write_record("codes.md", lines)
     return 1 if failed else 0
 
 
-RAW_VARIABLE = re.compile(r"^\s*(\d+)\s+(.+?)\s+(\S+)\s*$")
-
-
-def read_raw(path):
-    """The first plot of an ASCII raw file: names and a row of values per point."""
-    lines = Path(path).read_text().splitlines()
-    names, values, mode = [], [], None
-    for line in lines:
-        if line.startswith("Variables:"):
-            mode = "variables"
-            continue
-        if line.startswith("Values:"):
-            mode = "values"
-            continue
-        if mode == "variables":
-            match = RAW_VARIABLE.match(line)
-            if match:
-                names.append(match.group(2))
-        elif mode == "values" and line.strip():
-            values.extend(float(word) for word in line.split()[-1:])
-    if not names or len(values) % len(names):
-        raise SimulationError(f"{path} is not a raw file that can be read")
-    data = np.array(values).reshape(-1, len(names))
-    return names, data
-
-
-def noise_contributions(corner="ss_hot"):
-    folder = BUILD / "noise_contrib" / corner
-    header, netlist = setup(corner, folder)
-    result = trim(header, netlist, folder)
-    run(build(ROOT / "benches" / "ac.sp", header, netlist, code=result.code), folder, "ac")
-    freq, out = figures.read(folder, "ac.txt", "v(out)")
-    gain = abs(measure.at(freq, out, figures.NOISE_POINT))
-    run(build(ROOT / "benches" / "noise_contrib.sp", header, netlist, code=result.code), folder, "noise_contrib")
-    names, data = read_raw(folder / "noise_contrib.raw")
-    point = np.argmin(np.abs(data[:, 0] - figures.NOISE_POINT))
-    rows = []
-    for index, name in enumerate(names):
-        if name.startswith("onoise_") and " " not in name and name != "onoise_spectrum" and not name.endswith(
-                ("_thermal", "_flicker", "_ibd", "_ibs", "_idid", "_ididedge", "_igd", "_igig", "_igs", "_rbulk",
-                 "_rdrain", "_rgate", "_rjund", "_rjuns", "_rsource", "_rwell")):
-            rows.append((data[point, index] / gain * 1e12, name[len("onoise_"):]))
-    total = np.sqrt(sum(value ** 2 for value, _ in rows))
-    rows.sort(reverse=True)
-    lines = ["# Noise contributions by device at " + corner,
+def noise_contributions(corner="ff_hot", count=25):
+    values = sim("noise_contrib", corner, BUILD / "noise_contrib" / corner, config=RECORDS)
+    devices = sorted(((value, key[len("pa_"):]) for key, value in values.items() if key.startswith("pa_")),
+                     reverse=True)
+    total = values["total_pa"]
+    lines = [f"# Noise contributions by device at {corner}",
              "",
-             "Generated by `make noise-contrib` (python3 -m rebcon.report noise): .noise at the trimmed",
-             f"code {result.code} (tester chord {result.rin_ohm:.1f} Ohm), referred to the input through",
-             f"|Zt| = {gain:.0f} Ohm at {figures.NOISE_POINT / 1e6:.0f} MHz. Schematic netlist, nominal devices.",
+             "Generated by `make noise-contrib` (python3 -m rebcon.report noise): the noise_contrib bench",
+             "of benches/records.toml through `signoff sim`, .noise at the tester's trimmed code",
+             f"{values['code']:.0f}, referred to the input through |Zt| = {values['zt_50mhz_ohm']:.0f} Ohm",
+             "at 50 MHz. Nominal devices, netlists as the configuration gives them.",
              "",
-             f"Root sum of squares over every device: {total:.2f} pA/rtHz (the 25 largest are listed).",
+             f"Root sum of squares over every device: {total:.2f} pA/rtHz (the {count} largest are listed).",
              "",
              "| device | pA/rtHz | share of power |",
              "| --- | --- | --- |"]
-    for value, name in rows[:25]:
+    for value, name in devices[:count]:
         lines.append(f"| {name} | {value:.2f} | {100 * value ** 2 / total ** 2:.1f}% |")
-    text = "\n".join(lines) + "\n"
-    (ROOT / "runs").mkdir(exist_ok=True)
-    (ROOT / "runs" / f"noise_{corner}.md").write_text(text)
-    print(text)
+    write_record(f"noise_{corner}.md", lines)
     return 0
+
+
+def mismatch(count=200, corners=("tt", "ss_cold")):
+    """Samples of the input bench, each trimmed on its own; signoff sim judges them."""
+    lines = ["# Input resistance over mismatch samples",
+             "",
+             f"Generated by `make mismatch` (python3 -m rebcon.report mismatch): {count} mismatch samples",
+             "of the input bench through `signoff sim --samples`, each trimmed by the tester's search at",
+             "27 C and 1.2 V, then measured at the corner. Netlists as the configuration gives them.",
+             "The verdicts are signoff sim's own lines, quoted as it printed them.",
+             ""]
+    failed = False
+    for corner in corners:
+        out = BUILD / "mismatch" / corner
+        try:
+            sim("input", corner, out, samples=count)
+        except SimulationError as error:
+            failed = True
+            lines += [f"signoff sim at {corner} failed: {error}", ""]
+        rows, broken = [], []
+        for number, folder in samples(out, "input", corner):
+            try:
+                rows.append((number, read_run(folder)))
+            except SimulationError as error:
+                broken.append(f"sample {number}: {error}")
+        rin = np.array([values["rin_ohm"] for _, values in rows])
+        codes = np.array([values["code"] for _, values in rows])
+        margins = np.array([values["pm_deg"] for _, values in rows])
+        railed = int(np.sum((codes == 0) | (codes == 15)))
+        histogram = ", ".join(f"{code}: {int(np.sum(codes == code))}" for code in range(16) if np.any(codes == code))
+        order = np.argsort(rin)
+        extremes = [rows[index] for index in list(order[:3]) + list(order[-3:])]
+        lines += [f"## {corner}",
+                  "",
+                  f"{len(rows)} samples measured, {len(broken)} failed to run. Re(Zin) {rin.min():.1f} to "
+                  f"{rin.max():.1f} Ohm (mean {rin.mean():.1f}, sigma {rin.std():.2f}); input-loop margin "
+                  f"at least {margins.min():.1f} deg; {railed} samples at code 0 or 15.",
+                  "",
+                  f"Codes: {histogram}.",
+                  "",
+                  "The three lowest and three highest samples:",
+                  "",
+                  "| sample | code | Re(Zin) Ohm |", "| --- | --- | --- |"]
+        lines += [f"| {number} | {values['code']:.0f} | {values['rin_ohm']:.1f} |" for number, values in extremes]
+        lines += ["", "signoff sim:", ""] + [f"    {text}" for text in verdicts(out)] + [""]
+        if broken:
+            failed = True
+            lines += [f"- {text}" for text in broken] + [""]
+    write_record("mismatch.md", lines)
+    return 1 if failed else 0
+
+
+CROSSING_BENCHES = ("op", "input", "ac", "psr", "noise", "loop_tia", "loop_driver", "loop_local", "startup")
+
+
+def crossings():
+    with open(RECORDS, "rb") as handle:
+        extra = [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    present = set(bench_names(RECORDS))
+    benches = [name for name in CROSSING_BENCHES if name in present]
+    tasks = [(name, corner, BUILD / "crossings" / corner / name, {"config": RECORDS})
+             for corner in extra for name in benches]
+    lines = ["# Crossings of the specification's ranges",
+             "",
+             "Generated by `make crossings` (python3 -m rebcon.report crossings): the benches below at the",
+             "corners of benches/records.toml that the locked corners do not hold, through `signoff sim`,",
+             "nominal devices. The verdicts are signoff sim's own lines, quoted as it printed them.",
+             "",
+             "| corner | bench | figures | signoff sim |",
+             "| --- | --- | --- | --- |"]
+    failed = False
+    for (name, corner, out, _), values in run_all(tasks):
+        if "error" in values:
+            failed = True
+            lines.append(f"| {corner} | {name} | did not run: {values['error']} | |")
+            continue
+        judged = verdicts(out)
+        failed = failed or any(" missed " in text for text in judged)
+        lines.append(f"| {corner} | {name} | {line(values)} | {'<br>'.join(judged)} |")
+    write_record("crossings.md", lines)
+    return 1 if failed else 0
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or argv[0] not in ("main", "codes", "noise"):
+    jobs = {"main": main_job, "codes": codes, "noise": noise_contributions, "mismatch": mismatch,
+            "crossings": crossings}
+    if not argv or argv[0] not in jobs:
         raise SystemExit(__doc__)
-    if argv[0] == "main":
-        return main_job(*argv[1:2])
-    if argv[0] == "codes":
-        return codes()
-    return noise_contributions()
+    return jobs[argv[0]](*argv[1:])
 
 
 if __name__ == "__main__":
