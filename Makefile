@@ -1,10 +1,10 @@
-# rebcon: make (main job at tt), make test (tests and sign-off), make codes, make noise-contrib
+# rebcon: make (main job at tt), make test (tests and sign-off), recorded runs under runs/
 
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test pytest signoff codes noise-contrib plots setup clean
+.PHONY: all main test pytest signoff codes noise-contrib mismatch crossings plots setup clean
 
 all: main
 
@@ -28,10 +28,23 @@ codes: setup
 	$(PYTHON) -m rebcon.report codes
 
 noise-contrib: setup
-	$(PYTHON) -m rebcon.report noise
+	$(PYTHON) -m rebcon.report noise ff_hot
+
+mismatch: setup
+	$(PYTHON) -m rebcon.report mismatch
+
+crossings: setup
+	$(PYTHON) -m rebcon.report crossings
 
 plots: setup
 	$(PYTHON) -m rebcon.plots
 
 clean:
 	rm -rf build
+
+# every drawn cell's GDS under build/gds, from its KLayout script
+LAYOUT_CELLS := rcomp
+.PHONY: layout
+layout:
+	@mkdir -p build/gds
+	@for cell in $(LAYOUT_CELLS); do echo "klayout layout/$$cell.py"; KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/$$cell.py || exit 1; done

@@ -68,15 +68,15 @@ xmn6 pcas nsink vss vss sg13_lv_nmos w=10u l=2u ng=2
 xmp6 pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * ncx and vref ladder
-* nct sits near (vdd + Vgs)/2, which follows the window the X cascode needs between
-* the mirror and the follower, and vref is a fixed fraction of nct.
-* 20 uA through the ladder
-xra vdd nct vss rppd w=0.5u l=31u b=0
-xrl nct v1 vss rppd w=0.5u l=48u b=0
+* nct sits a tenth of the way from vdd down to a diode's Vgs: the narrow X cascode needs
+* its gate near vdd at the 1.08 V corners. vref is a fixed fraction of nct.
+* about 10 uA through the ladder
+xra vdd nct vss rppd w=0.5u l=9u b=0
+xrl nct v1 vss rppd w=0.5u l=97u b=0
 * same density as xmn1
 xmd1 v1 v1 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
-xrr1 nct vreft vss rppd w=0.5u l=314u b=0
-xrr2 vreft vss vss rppd w=0.5u l=86u b=0
+xrr1 nct vreft vss rppd w=0.5u l=217u b=0
+xrr2 vreft vss vss rppd w=0.5u l=128u b=0
 
 * line filters
 * Both lines follow vdd at DC by design, so they are filtered near 100 kHz: the X
@@ -95,5 +95,15 @@ xc4 vdd pcas cap_cmim w=36u l=36u
 xc5 vdd pcore cap_cmim w=36u l=36u
 xc7 ncb vss cap_cmim w=20u l=20u
 xc8 ncs vss cap_cmim w=20u l=20u
+
+* wire loads, estimated
+* conveyor, TIA and driver bias lines, 300 um each
+cwnsink nsink vss 45f
+cwncx ncx vss 45f
+cwpcas pcas vss 45f
+cwpcore pcore vss 45f
+cwvref vref vss 30f
+cwptia ptia vss 30f
+cwpdrv pdrv vss 30f
 
 .ends bias

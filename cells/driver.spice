@@ -1,8 +1,8 @@
 * rebcon output driver: inverting shunt-feedback stage
 
 * The input device's gate has a port of its own, so that the loop bench can open the
-* loop there. Everything else instantiates driver, which ties gate to sum.
-.subckt driver_core in sum gate out pdrv vdd vss
+* loop there. The top level joins gate to sum.
+.subckt driver in sum gate out pdrv vdd vss
 
 * input device
 * replica of the tia input device at the same density, so no DC flows in xr2
@@ -22,8 +22,10 @@ xr2 in sum vss rppd w=1u l=2u b=0
 * 970 Ohm for a closed-loop gain near 1.15
 xr2f sum out vss rppd w=1u l=3.5u b=0
 
-.ends driver_core
+* wire loads, estimated
+* summing node, 30 um
+cwsum sum vss 5f
+* output to the pin, 80 um
+cwout out vss 12f
 
-.subckt driver in out pdrv vdd vss
-xcore in sum sum out pdrv vdd vss driver_core
 .ends driver

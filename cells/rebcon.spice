@@ -1,9 +1,23 @@
 * rebcon: optical receiver front end, top level wiring
 
-.subckt rebcon in out trim0 trim1 trim2 trim3 vdd vss
+* Every local feedback loop has its two sides on ports of rebcon_core: the TIA's and the
+* driver's input gates, the conveyor's mirror loop and its level-shift servo. rebcon
+* closes them all, and the loop benches open one at a time.
+.subckt rebcon_core in out trim0 trim1 trim2 trim3 vdd vss tia_gate z drv_gate drv_sum gld gl plsd pls
 xbias nsink ncx pcas pcore vref ptia pdrv vdd vss bias
-xccii in y z zb nsink ncx pcas pcore vref vdd vss ccii
+xccb g gf nsf pbf pzf pl plsd pls plsf nsink ncx pcas pcore vref vdd vss ccbias
+xccii in y z zb g gld gl gf nsf pbf pzf pl plsf ncx vdd vss ccii
 xrcomp zb y trim0 trim1 trim2 trim3 vdd vss rcomp
-xtia z tia_out ptia vdd vss tia
-xdriver tia_out out pdrv vdd vss driver
+xtia tia_gate z tia_out ptia vdd vss tia
+xdriver tia_out drv_sum drv_gate out pdrv vdd vss driver
+
+* wire loads between the blocks, estimated
+* ZB from the conveyor to the string, 100 um
+cwzb zb vss 15f
+* Y from the tap selector to the level shifter, 100 um
+cwy y vss 15f
+.ends rebcon_core
+
+.subckt rebcon in out trim0 trim1 trim2 trim3 vdd vss
+xcore in out trim0 trim1 trim2 trim3 vdd vss z z sum sum gl gl pls pls rebcon_core
 .ends rebcon

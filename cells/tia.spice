@@ -1,8 +1,8 @@
 * rebcon tia: shunt-feedback common source
 
 * The input device's gate has a port of its own, so that the loop bench can open the
-* loop there. Everything else instantiates tia, which ties gate to in.
-.subckt tia_core gate in out ptia vdd vss
+* loop there. The top level joins gate to in.
+.subckt tia gate in out ptia vdd vss
 
 * input device
 * 0.95 mA at gm/Id 14, so Vgs sits near 0.5 V
@@ -21,8 +21,10 @@ xcdec ptia vdd cap_cmim w=36.5u l=36.5u
 * 1.6 kOhm, sets the transimpedance
 xrf out in vss rppd w=1u l=6u b=0
 
-.ends tia_core
+* wire loads, estimated
+* Z from the conveyor to the input device and Rf, 150 um
+cwin in vss 22f
+* output to the driver's R2, 100 um
+cwout out vss 15f
 
-.subckt tia in out ptia vdd vss
-xcore in in out ptia vdd vss tia_core
 .ends tia

@@ -1,5 +1,6 @@
 """What each bench prints, from the files its deck wrote."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -55,15 +56,29 @@ def noise(folder):
     return {"in_pa": value * 1e12}
 
 
-def loop(folder):
-    freq, probe_voltage = read(folder, "tian_voltage.txt", "v(probe)")
-    freq2, probe_current = read(folder, "tian_current.txt", "i(vprobe)")
+def tian(folder, name="tian", probe="probe"):
+    """Phase margin, unity-gain frequency and DC gain of one loop from its two Tian runs."""
+    freq, probe_voltage = read(folder, f"{name}_voltage.txt", f"v({probe})")
+    freq2, probe_current = read(folder, f"{name}_current.txt", f"i(v{probe})")
     if len(freq) != len(freq2) or np.any(freq != freq2):
-        raise SimulationError("the two Tian runs have different sweeps")
+        raise SimulationError(f"the two Tian runs of {name} have different sweeps")
     loop_gain = measure.tian_return_ratio(probe_voltage, probe_current)
     margin, crossing = measure.crossing_margin(freq, loop_gain, negative_feedback=True)
-    return {"pm_deg": margin, "unity_mhz": crossing / 1e6,
-            "dc_gain_db": measure.db(loop_gain[0])}
+    return {"pm_deg": margin, "unity_mhz": crossing / 1e6, "dc_gain_db": measure.db(loop_gain[0])}
+
+
+def loop(folder):
+    return tian(folder)
+
+
+def loop_local(folder):
+    """The conveyor's mirror loop and level-shift servo; pm_deg is the worse margin."""
+    values = {}
+    for name, probe in (("mirror", "probe"), ("servo", "probes")):
+        for key, value in tian(folder, name, probe).items():
+            values[f"{name}_{key}"] = value
+    values["pm_deg"] = min(values["mirror_pm_deg"], values["servo_pm_deg"])
+    return values
 
 
 def power(folder):
@@ -116,7 +131,7 @@ def op(folder):
     path = Path(folder) / "op.txt"
     _, vectors = table(path)
     x = float(_vector(vectors, "v(in)", path)[0])
-    y = float(_vector(vectors, "v(xdut.y)", path)[0])
+    y = float(_vector(vectors, "v(xdut.xcore.y)", path)[0])
     margins = {name: float(value[0]) for name, value in vectors.items() if name.startswith("sat_")}
     if not margins:
         raise SimulationError("op.txt has no saturation margins")
@@ -138,5 +153,57 @@ def emit(program, produce):
     return 0
 
 
-TRIMMED = {"ac": ac, "input": input_, "psr": psr, "noise": noise}
-POST = {"loop": loop, "power": power, "link": link, "startup": startup, "op": op}
+RAW_VARIABLE = re.compile(r"^\s*(\d+)\s+(.+?)\s+(\S+)\s*$")
+# parts of a device's noise that ngspice lists beside the device's total
+NOISE_PARTS = ("_thermal", "_flicker", "_ibd", "_ibs", "_idid", "_ididedge", "_igd", "_igig", "_igs",
+               "_rbulk", "_rdrain", "_rgate", "_rjund", "_rjuns", "_rsource", "_rwell")
+
+
+def read_raw(path):
+    """The first plot of an ASCII raw file: names and a row of values per point."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no {path.name}")
+    names, values, mode = [], [], None
+    for line in path.read_text().splitlines():
+        if line.startswith("Variables:"):
+            mode = "variables"
+        elif line.startswith("Values:"):
+            mode = "values"
+        elif mode == "variables":
+            match = RAW_VARIABLE.match(line)
+            if match:
+                names.append(match.group(2))
+        elif mode == "values" and line.strip():
+            try:
+                values.append(float(line.split()[-1]))
+            except ValueError:
+                raise SimulationError(f"{path.name} holds a value that is not a number") from None
+    if not names or not values or len(values) % len(names):
+        raise SimulationError(f"{path.name} is not a raw file that can be read")
+    return names, np.array(values).reshape(-1, len(names))
+
+
+def noise_contrib(folder):
+    """Each device's output noise at 50 MHz, referred to the input by |Zt| there, in pA/rtHz."""
+    freq, out = read(folder, "ac.txt", "v(out)")
+    gain = abs(measure.at(freq, out, NOISE_POINT))
+    names, data = read_raw(Path(folder) / "noise_contrib.raw")
+    point = np.argmin(np.abs(data[:, 0] - NOISE_POINT))
+    values = {"zt_50mhz_ohm": gain}
+    total = 0.0
+    for index, name in enumerate(names):
+        if (name.startswith("onoise_") and " " not in name and name != "onoise_spectrum"
+                and not name.endswith(NOISE_PARTS)):
+            value = data[point, index] / gain * 1e12
+            total += value ** 2
+            values["pa_" + name[len("onoise_"):].replace(".", "_")] = value
+    if len(values) < 2:
+        raise SimulationError("noise_contrib.raw lists no device")
+    values["total_pa"] = np.sqrt(total)
+    return values
+
+
+TRIMMED = {"ac": ac, "input": input_, "psr": psr, "noise": noise, "core": input_,
+           "noise_contrib": noise_contrib}
+POST = {"loop": loop, "loop_local": loop_local, "power": power, "link": link, "startup": startup, "op": op}
