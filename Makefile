@@ -43,7 +43,7 @@ clean:
 	rm -rf build
 
 # every drawn cell's GDS under build/gds, from its KLayout script
-LAYOUT_CELLS := rcomp
+LAYOUT_CELLS := rcomp ccii
 .PHONY: layout
 layout:
 	@mkdir -p build/gds

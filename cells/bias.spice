@@ -71,7 +71,7 @@ xmp6 pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 * nct sits a tenth of the way from vdd down to a diode's Vgs: the narrow X cascode needs
 * its gate near vdd at the 1.08 V corners. vref is a fixed fraction of nct.
 * about 10 uA through the ladder
-xra vdd nct vss rppd w=0.5u l=9u b=0
+xra vdd nct vss rppd w=0.5u l=8u b=0
 xrl nct v1 vss rppd w=0.5u l=97u b=0
 * same density as xmn1
 xmd1 v1 v1 vss vss sg13_lv_nmos w=5u l=0.5u ng=1

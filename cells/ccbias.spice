@@ -10,7 +10,7 @@
 xsrp sr1 pcore vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xsrc ns pcas sr1 vdd sg13_lv_pmos w=20u l=0.5u ng=4
 * one unit: 20u of NMOS over 1u of rppd, 25 uA at tt
-xsrd ns ns nsr vss sg13_lv_nmos w=20u l=0.5u ng=4
+xsrd ns ns nsr vss sg13_lv_nmos w=20u l=0.5u ng=1
 xsrr nsr vss vss rppd w=1u l=8u b=0
 * 0.3 MHz filter: the line's noise would reach X through every sink
 xsrf ns nsf vss rppd w=0.5u l=100u b=0
@@ -19,7 +19,7 @@ xsrcap nsf vss cap_cmim w=40u l=40u
 * pb line
 * A diode at about 30 times mcg's density puts n below vdd by the Vdsat that mx needs,
 * and it tracks mx's overdrive over the corners. Filtered at 0.3 MHz: its noise moves n.
-xrpb vdd pbt vss rppd w=0.5u l=2u b=0
+xrpb vdd pbt vss rppd w=0.5u l=3u b=0
 xmpb pb pb pbt vdd sg13_lv_pmos w=2.4u l=0.3u ng=1
 xmpbs pb nsink vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xcpb vdd pb cap_cmim w=20u l=20u
@@ -54,14 +54,15 @@ xcg gf vss cap_cmim w=26u l=26u
 * the main one's headroom.
 xryr1 vref yr vss rppd w=0.5u l=480u b=0
 xryr2 yr vss vss rppd w=0.5u l=80u b=0
-* level shifter at 1/20, follower and sink at 1/10
+* level shifter at 1/20, follower and sink at 1/13, each with the main device's finger
+* width: at l = 0.13u a 3.3u and a 22u finger differ by 80 mV of Vsg
 xlsr vss yr gr gr sg13_lv_pmos w=3.3u l=0.13u ng=1
 xlsrc gr pl lsmr vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xlsrs lsmr pls vdd vdd sg13_lv_pmos w=30u l=1u ng=6
-xfxr dxr gr xr vss sg13_lv_nmos w=45u l=0.5u ng=9
+xlsrs lsmr pls vdd vdd sg13_lv_pmos w=30u l=1u ng=2
+xfxr dxr gr xr vss sg13_lv_nmos w=34.62u l=0.5u ng=2
 xcxr vdd ncx dxr vss sg13_lv_nmos w=6u l=0.13u ng=1
-xsxr xr nsf sxr vss sg13_lv_nmos w=54u l=0.5u ng=11
-xrsxr sxr vss vss rppd w=3.2u l=8u b=0
+xsxr xr nsf sxr vss sg13_lv_nmos w=40u l=0.5u ng=2
+xrsxr sxr vss vss rppd w=2.4u l=8u b=0
 
 * servo amplifier
 * PMOS pair, because its inputs sit near 0.25 V

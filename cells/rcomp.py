@@ -4,10 +4,10 @@ from pathlib import Path
 
 # string
 UNIT_W = 29.5
-UNIT_L = 2.0
-UNIT_OHM = 20
+UNIT_L = 2.4
+UNIT_OHM = 23.5
 BASE_UNITS = 4
-SEGMENT_UNITS = 3
+SEGMENT_UNITS = 4
 CODES = 16
 
 # selector
@@ -77,9 +77,9 @@ def filter_resistor(name, start, end):
 
 def string_lines():
     unit = rppd(UNIT_W, UNIT_L)
-    lines = [f"* base segment, {BASE_UNITS * UNIT_OHM} Ohm",
+    lines = [f"* base segment, {BASE_UNITS * UNIT_OHM:g} Ohm",
              f"* Every strip in the string is the same {um(UNIT_W)} x {um(UNIT_L)} unit ({UNIT_OHM} Ohm at tt), so base and",
-             "* segments track. At 2 um the contact heads are 12% of a strip."]
+             "* segments track. At 2.4 um the contact heads are about 10% of a strip."]
     for k in range(BASE_UNITS):
         start = "tap0" if k == 0 else base_node(k)
         lines.append(f"xrbase{k + 1} {start} {base_node(k + 1)} vss {unit}")

@@ -2,116 +2,117 @@ Conveyor revision
 =================
 
 The first cut of the conveyor stacked the X sink, the follower, its cascode and a
-diode-connected PMOS mirror with its own cascode between vdd and ground. At 1.08 V
-that left no room: the saturation margin was negative at both hot corners, every
-current source in the signal path ran at a low overdrive (78% of the noise power at
-ss_hot came from the mirror diode, the X sink, the Z copy and the Z sink), and the
-follower's current followed vdd at the slow corners, so the trimmed input resistance
-drifted. This section describes the revised X stack and the budgets it is built to.
+diode-connected PMOS mirror with its own cascode between vdd and ground. At 1.08 V that
+left no room: the saturation margin was negative at both hot corners, every current
+source in the signal path ran at a low overdrive (78% of the noise power at ss_hot came
+from the mirror diode, the X sink, the Z copy and the Z sink), and the follower's current
+followed vdd at the slow corners, so the trimmed input resistance drifted. The revision
+takes the mirror's threshold out of the X stack and spends the room on source
+degeneration. This section describes the conveyor as built; the text that was reviewed
+before it was built is in the design review, with what the review found.
 
 Topology
 --------
-
-The mirror's input device no longer carries its own Vsg in the stack. Its gate is
-driven by a flipped-voltage-follower loop, so its drain only needs a Vdsat, and the
-room this frees goes into source degeneration of the mirror and the sinks.
 
 ::
 
    vdd ──Rm── mx ── n ──(xcx, gate ncx)── dx ──(xfx, gate g)── X ── xsx ──Rs── vss
                │gate gl   │
-               │          └── mcg (PMOS, gate pb) ── gl ── sink Ig (nsink line)
+               │          └── mcg (gate pbf) ── gld ── Ig sink (nsf) ;  gld joined to gl
                │
-   vdd ──Rm/2── mz ──(mzc, gate pb)── Z        (kz = 2)
-   vdd ──Rm/0.4─ mb ──(mbc, gate pb)── ZB      (kb = 0.4)
+   vdd ──Rm/2── mz ── dmz ──(mzc, gate pzf)── Z        (kz = 2)
+   vdd ──Rm/0.4─ mb ── dmb ──(mbc, gate pzf)── ZB      (kb = 0.4)
 
-   vdd ── xlss ── xlsc (gate pcas) ── g ── xls (PMOS follower, gate Y) ── vss
+   vdd ── xlss (gate plsf) ── lsm ── xlsc (gate pl) ── g ── xls (PMOS follower, gate Y) ── vss
+
+The conveyor is two cells. ``ccii`` holds the signal path and the mirror loop and is the
+drawn part of the core; ``ccbias`` holds the lines that bias it (the sink line, pb, pz
+and pl, the Z cascode's gate filter) and the level-shift servo with its replica.
 
 - X branch, top to bottom: a rppd degeneration resistor Rm from vdd, the PMOS mirror
-  input mx (gate on the line gl), the branch node n, the NMOS cascode xcx (gate ncx,
-  referred to vss, as before), the NMOS follower xfx (gate g), X, the NMOS sink xsx
-  (gate on the nsink line) and a rppd degeneration resistor Rs to vss.
-- Mirror loop: a PMOS common-gate device mcg has its source on n, its gate on a new
-  line pb and its drain on gl, where an NMOS sink draws Ig (about 60 uA at tt). If n
-  rises, mcg conducts more, gl rises and mx conducts less, so n is held at
-  pb + Vsg(mcg) and mx's current is the X branch current plus Ig. The loop has its
-  dominant pole at gl (the gates of mx, mz and mb) and its second pole at n, which
-  is a low-impedance node (1/gm of mcg).
-- Copies: mz (twice mx) and mb (0.4 times mx) share gl, each with a degeneration
-  resistor scaled from Rm. Their PMOS cascodes mzc and mbc take the gate line pb and
-  run at mcg's current density, so the copies' drains sit at n's voltage and every
-  mirror device has the same Vds.
-- Z sink: two times the X sink with Rs/2, under the existing cascode whose filtered
-  gate follows g, so its drain sits at X; one more NMOS sink removes the copied 2 Ig.
-- pb is made inside the conveyor: a rppd resistor from vdd carrying a core-line
-  current into a PMOS diode at mcg's density. n then sits one rppd drop below vdd,
-  which holds Vds(mx) at its Vdsat plus margin with the degeneration drop added, over
-  the corners, because both drops are a constant-gm current in a rppd resistor. pb is
-  decoupled to vdd by a MIM capacitor, like pcas, so n follows vdd.
-- Level shifter: as in the first cut (PMOS follower from Y to g, its current source a
-  PMOS with a PMOS cascode on pcas, the level-shift servo on a replica holding
-  X - Y at vref). The devices are made wider for a lower Vdsat, and the current rises
-  from 0.4 to about 0.5 mA for a larger gm. vref is raised so that X sits near
-  0.28 V, which gives the degenerated sink its room.
+  input mx (gate on gl), the branch node n, the NMOS cascode xcx (gate ncx, referred to
+  vss), the NMOS follower xfx (gate g), X, the NMOS sink xsx on the sink line nsf and a
+  rppd degeneration resistor Rs to vss.
+- Mirror loop: a PMOS common-gate device mcg has its source on n, its gate on the
+  filtered line pbf and its drain on gld, where a degenerated NMOS sink draws Ig (about
+  20 uA at tt). If n rises, mcg conducts more, gl rises and mx conducts less, so n is held
+  at pbf + Vsg(mcg). The loop's dominant pole is the gate line gl, its second pole the
+  low-impedance node n. gld and gl are separate ports of ``ccii``, joined at the top
+  level, so the loop bench opens the loop there.
+- Copies: mz (twice mx) and mb (0.4 times mx) share gl, each with its degeneration
+  resistor scaled from Rm. Their PMOS cascodes take the line pzf, which puts their drains
+  near n, so the three mirror devices see about the same Vds.
+- Z sink: 60 units of the sink line's unit (twice the X sink and the copied Ig), under
+  the cascode xcz whose filtered gate follows g, so its drain sits near X.
+- Level shifter: a PMOS follower from Y to g in its own n-well, fed by a long PMOS source
+  xlss with a cascode xlsc. The servo sets xlss's current from a replica so that
+  X - Y equals vref; the replica's Y is a fixed 14% of vref, the dark level of Y.
+- Bias lines. The sink line is a core-current copy into a degenerated diode at the sinks'
+  density, so every sink carries a fixed multiple of the core current with the same rppd
+  drop; it is filtered at 0.3 MHz. pb is a dense PMOS diode below a short rppd, whose
+  extra overdrive over mcg's puts n below vdd by about mx's Vdsat. pz does the same for
+  the copies' cascodes, with a rppd load, because pz sits near 0.1 V at ss_hot. pl sets
+  lsm for the level shifter's cascode. pb and pz are filtered at 0.3 MHz, because their
+  noise moves n and the copies' drains.
 
-Budgets
--------
+Budgets and what was measured
+-----------------------------
 
-Design targets, each checked at the corner named, at the trimmed code.
+Each budget is checked at the corner named, at the trimmed code, on the schematic with
+wire loads. The measured column names the run.
 
 .. list-table::
    :header-rows: 1
 
    * - item
      - budget
-     - reason
-   * - X stack at ss_hot (1.08 V, the tightest, since the constant-gm current is
-       largest there among the 1.08 V corners)
-     - X 0.30, follower 0.18, cascode 0.18, mx 0.22, Rm 0.18 V; 0.02 V spare
-     - every conveyor device keeps 50 mV of saturation margin
-   * - X stack at ss_cold
-     - X 0.27, follower 0.15, cascode 0.15, mx 0.18, Rm 0.08 V; 0.25 V spare
-     - the level shifter's branch is tightest here: g = X + Vgs(xfx) = 0.68 V leaves
-       0.40 V for xlss and xlsc, about 0.15 V of Vdsat each and 50 mV margin each
+     - measured
+   * - saturation margin, every conveyor device
+     - at least 50 mV at every corner
+     - at least 0 at every corner, 0.1 mV at ss_hot (``op`` bench, ``signoff run``); the
+       50 mV target is not reached at either 1.08 V corner, see Design failures
    * - X level
      - 0.25 to 0.34 V over the corners
-     - the project's own x_level row is widened to this window with the revision
+     - 0.22 (ss_cold) to 0.29 V (ff_hot), ``op`` bench
    * - mirror loop phase margin
-     - 60 degrees at the worst corner, with no compensation capacitor; if one is
-       needed it goes from gl to vdd
-     - second pole at n near gm(mcg)/C(n), 2 GHz against a crossing near
-       gm(mx)/C(gl), 0.8 GHz
+     - 60 degrees at the worst corner
+     - 77 degrees at ff_cold, unity gain at 206 to 309 MHz (``loop_local`` bench)
+   * - level-shift servo phase margin
+     - 60 degrees
+     - 84 degrees at ss_cold (``loop_local`` bench)
    * - input loop (Rcomp) phase margin
-     - 58 degrees on the schematic at the worst code and corner
-     - the mirror's closed-loop pole near 0.8 GHz adds lag in the ZB path
-   * - ground capacitance of n
-     - at most 20 fF (xcx's drain junction, its overlap to ncx and the wire)
-     - n follows vdd, so this capacitance draws a ripple current that the copies
-       repeat into Z; 20 fF gives about -29 dB at 100 MHz through the transimpedance
-   * - supply to X
-     - at most -53 dB at 100 MHz, every corner
-     - X ripple reaches the output about 18 times at 100 MHz
-   * - supply rejection
-     - -26 dB at every corner and crossing
-     - the crossings were 3 to 6 dB worse than the corners on the first cut
-   * - noise at 50 MHz, ff_hot
-     - 17 pA/rtHz: mirror input 6, X sink 8, Z copy 4.5, Z sink 5.7, Ig sink 3,
-       level shifter and its source 7, follower, string and switches (X node
-       voltage) 7, bias lines and TIA 3
-     - a degenerated source's noise current approaches 4kT/R, so it no longer grows
-       with the constant-gm current at the hot and fast corners
+     - 58 degrees on the schematic at the trimmed code
+     - 59 degrees worst over 20 samples (ss_cold), ``input`` bench
+   * - supply to X at 100 MHz
+     - at most -53 dB
+     - -30 to -35 dB (``psr.x_gain_db``), not met
+   * - supply rejection, 1 to 100 MHz
+     - -26 dB
+     - about 0 dB, not met; see Design failures
+   * - noise at 50 MHz
+     - 17 pA/rtHz at ff_hot
+     - 23.4 pA/rtHz at ff_hot, 19.9 at tt (``noise`` bench); breakdown by device in the
+       recorded noise contributions at ff_hot
    * - power at tt
      - at most 7 mW
-     - the mirror loop and the pb line add about 0.1 mA, the level shifter 0.1 mA
+     - 6.2 mW (``power`` bench)
    * - trim range
-     - sized after the revision from the process spread and 3 sigma of mismatch,
-       with two codes spare at each end and Re(Zin) positive at every code and corner
-     - the follower's gm no longer depends on vdd once it has room
+     - process spread and 3 sigma of mismatch, two codes spare at each end, Re(Zin)
+       positive at every code
+     - taps from 94 to 182 Ohm in 5.9 Ohm steps; codes 3 to 13 over 20 samples at the
+       five corners; every code's Re(Zin) in the recorded 16-code sweep
+
+The tester's target moved from 30 to 25 Ohm. The chord at 27 C and 1.2 V reads about
+2 Ohm below the 10 MHz value at tt, and the slow cold corner still drifts about 10 Ohm
+above it, so 25 Ohm centres the trimmed spread in the 20 to 40 Ohm window.
 
 Local loops
 -----------
 
 Two local loops are closed inside the conveyor: the mirror loop (mx, mcg) and the
 level-shift servo on its replica. Each is opened by Tian's method at a port between
-cells, with the real loads of the macro around it, and the worse margin is the
-figure of the local_loop_phase_margin row.
+cells (gld to gl of ``ccii``, plsd to pls of ``ccbias``), with the whole macro around it,
+and the worse margin is the figure of the local_loop_phase_margin row. The TIA and the
+driver loops are opened the same way, at their input gates. The top level,
+``rebcon_core``, carries both sides of every loop on its ports, and ``rebcon`` closes
+them, so the loop benches and the macro share one wiring.

@@ -103,3 +103,109 @@ came from a second reading of the plan (S1 and S2).
      - every switch gate line, true and complement, has two RC sections to vss inside
        ``rcomp``; the fixture drives the high trim pins from the rippling vdd.
      - ``supply_rejection`` (``psr`` deck); ``benches/blocks/rcomp_taps.sp``
+
+Review of the conveyor revision
+-------------------------------
+
+The revision of the conveyor (low-voltage mirror driven by a flipped-follower loop,
+degenerated mirror and sinks, X raised for the sinks' room, level shifter as before) was
+written down with its budgets and given, with the specification alone, to one reviewer
+with no part in it, before it was built. The reviewer worked by hand calculation. Its
+findings are V1 to V7 below. The plan's own review of the direction (R10 to R14 in the
+revision's plan) is listed after them with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - With a slow-cold NMOS threshold of 0.5 V the follower needs about 0.6 V of Vgs, so
+       g sits near 0.87 V at 1.08 V and leaves 0.21 V for the level shifter's source and
+       cascode, which then run in triode and pass the supply to X.
+     - blocks supply rejection and the input resistance at 1.08 V
+     - The simulated Vgs of the follower is 0.41 V at ss_cold (g at 0.64 V), so the
+       cascode was kept, on its own bias line pl, and both devices were widened. They
+       are saturated at every corner, with small margins at the 1.08 V corners.
+     - ``saturation_margin`` (the op bench covers xlss and xlsc); ``supply_rejection``
+   * - V2
+     - The mirror loop's pole near 0.8 GHz and the photodiode form a pole pair with the
+       Rcomp loop; at 1/gm near 150 Ohm and Rin of 20 Ohm the damping gives about 40
+       degrees.
+     - blocks rcomp_phase_margin at the lowest Rin
+     - The X branch stays at 0.68 mA at tt (1/gm near 75 Ohm). A version at 25% less
+       current was simulated and dropped because its input-loop margin fell to 56
+       degrees.
+     - ``rcomp_phase_margin`` at every corner and 20 samples; ``make codes`` (every code)
+   * - V3
+     - One rppd ratio cannot give both the ss_cold and the ss_hot stack rows: either mx
+       is in triode at ss_cold or the ss_hot stack needs 0.165 V more than the supply.
+     - breaks the 50 mV rule and the mirror ratio
+     - n is set by a dense diode's extra overdrive over mcg's and a short rppd, so the
+       drop below vdd follows mx's Vdsat rather than the core current; the 50 mV target
+       is still not reached at the 1.08 V corners (Design failures).
+     - ``saturation_margin`` at every corner
+   * - V4
+     - pb and pcas follow vdd, so the level shifter cascode's drain junction and overlap
+       inject ripple into g (about 21 fF allowed for -53 dB), and mbc injects into ZB.
+     - blocks the supply-to-X budget
+     - Not fixed. The cascodes were made as small as their headroom allows; supply to X
+       is -30 to -35 dB.
+     - ``psr.x_gain_db``; ``supply_rejection`` (pending)
+   * - V5
+     - The X path, the n path and the Z cascode's drain capacitance add in phase to about
+       -19 dB, missing the -20 dB row even on the plan's own factors.
+     - blocks supply_rejection
+     - Not fixed: confirmed by simulation (about 0 dB). The analysis and the attempts are
+       in Design failures; the row stays pending.
+     - ``supply_rejection`` (pending)
+   * - V6
+     - The copies carry the loop current Ig too (3.4 Ig), and 0.4 Ig flows in Rcomp with
+       no sink.
+     - low: power and the X window
+     - Ig cut to about 20 uA; the Z sink is sized for twice the X sink plus Ig; the 8 uA
+       in Rcomp moves Y by about 1 mV, which the trim absorbs.
+     - ``power`` (6.2 mW at tt); ``transimpedance`` and ``link`` (output level)
+   * - V7
+     - Widening the project's x_level window to fit the revision would ease a gate.
+     - process
+     - The window is kept at 0.18 to 0.26 V; the revision misses it at the fast corners
+       by design and the row stands on the pending list. The saturation row is what
+       guards the headroom.
+     - ``x_level`` (pending)
+   * - R10
+     - A follower cannot drive the low-voltage mirror's gate, so an amplifier closes a
+       two-pole loop that must not cut the Rcomp loop's margin.
+     - blocks local_loop_phase_margin
+     - The loop is a flipped follower (mcg) with its dominant pole at the gate line; no
+       compensation capacitor was needed.
+     - ``local_loop_phase_margin`` (``loop_local``: mirror and servo); ``rcomp_phase_margin``;
+       ``make codes``
+   * - R11
+     - The level shifter's branch has the least room at 1.08 V.
+     - blocks the saturation row at ss_cold and ss_hot
+     - as V1
+     - ``saturation_margin`` over the level shifter's branch
+   * - R12
+     - Noise outside the four sources (level shifter, its source, the sink line, string
+       and switches) was not budgeted.
+     - blocks noise at ff_hot
+     - sink line and pb, pz filtered at 0.3 MHz; contributions recorded by device
+     - ``noise``; ``make noise-contrib`` (ff_hot, recorded)
+   * - R13
+     - Supply to X at most -53 dB and at most 12 fF to ground on each vdd-following node
+       of the copied branch.
+     - blocks supply_rejection
+     - n's ground capacitance was cut by a narrow X cascode; the budget is not met (V4, V5)
+     - ``psr.x_gain_db`` printed by the psr bench; ``supply_rejection`` (pending)
+   * - R14
+     - A range widened for spare codes lets the top code make Re(Zin) negative on a fast
+       die.
+     - breaks Re(Zin) positive at every code
+     - the range was resized to 94 to 182 Ohm after the revision; the top code at ff_hot
+       is in the recorded sweep
+     - ``make codes`` (lowest Re(Zin) at every corner)

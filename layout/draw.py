@@ -1,5 +1,7 @@
 """Drawing helpers over the kit's PCells (library SG13_dev), shared by the cell scripts."""
 
+import re
+
 import pya
 
 LIBRARY = "SG13_dev"
@@ -17,6 +19,40 @@ PIN = 2
 def um(value):
     """A PCell size as the kit's string, such as '2u'."""
     return f"{value:g}u"
+
+
+def size_um(text):
+    """A SPICE size such as '0.13u' or '8e-6' in um."""
+    match = re.fullmatch(r"([-+0-9.eE]+)(u?)", text.strip())
+    if match is None:
+        raise ValueError(f"cannot read the size {text!r}")
+    value = float(match.group(1))
+    return value if match.group(2) else value * 1e6
+
+
+def read_subckt(path, name):
+    """Ports of one subcircuit, and its instances as {instance: (nets, model, params)}."""
+    lines = []
+    for line in open(path).read().splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    ports = None
+    instances = {}
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt" and tokens[1].lower() == name:
+            ports = tokens[2:]
+        elif head == ".ends" and ports is not None:
+            return ports, instances
+        elif ports is not None and head.startswith("x"):
+            params = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+            words = [token for token in tokens[1:] if "=" not in token]
+            instances[head] = (words[:-1], words[-1].lower(), params)
+    raise ValueError(f"{path} holds no complete subcircuit {name}")
 
 
 class Placed:

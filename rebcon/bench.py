@@ -6,8 +6,9 @@ REBCON_CODE=N skips the trim and runs code N (the 16-code sweep of `make codes`)
 
 import os
 import sys
+from pathlib import Path
 
-from . import figures
+from . import figures, netlist
 from .deck import build, check_code, signoff_inputs
 from .spice import ROOT, SimulationError, run
 from .trim import chord, search
@@ -68,10 +69,57 @@ def run_trimmed(name, header, netlist, folder):
     return values
 
 
+# the conveyor's two cells, by their instance path from the fixture's top level
+CONVEYOR = ((("xdut", "xcore", "xccii"), "ccii"), (("xdut", "xcore", "xccb"), "ccbias"))
+STRUCTURE = ("benches/fixture.spice", "cells/rebcon.spice", "cells/ccii.spice", "cells/ccbias.spice")
+
+
+def operating_point(header, netlist_path, folder):
+    """X, Y and every conveyor device's saturation margin in the dark.
+
+    The macro runs as the netlist gives it (a drawn cell extracted, with its devices
+    renumbered and split), so the margins are not read from its devices. Each MOS of
+    the schematic is replayed alone, at its schematic size, with the node voltages
+    that the macro's run gave its drain, gate, source and bulk.
+    """
+    cells = netlist.subcircuits("\n".join((ROOT / path).read_text() for path in STRUCTURE))
+    devices = [(chain, device) for chain, cell in CONVEYOR for device in netlist.mos_devices(cells, cell)]
+    nodes = sorted({netlist.node_path(cells, list(chain), net) for chain, device in devices for net in device.nets}
+                   - {"0"})
+    deck = build(ROOT / "benches" / "op.sp", header, netlist_path)
+    probe = "wrdata nodes.txt " + " ".join(f"v({node})" for node in nodes)
+    run(deck.replace("\n.endc\n", f"\n{probe}\n.endc\n"), folder, "op")
+    _, voltages = figures.read_table(Path(folder) / "nodes.txt")
+    volts = {"0": 0.0}
+    for node in nodes:
+        if f"v({node})" not in voltages:
+            raise SimulationError(f"the operating point gave no voltage for {node}")
+        volts[node] = float(voltages[f"v({node})"][0])
+
+    lines = ["* conveyor devices replayed alone at the macro's node voltages", f".include {Path(header).resolve()}"]
+    names = []
+    for index, (chain, device) in enumerate(devices):
+        terminals = []
+        for role, net in zip("dgsb", device.nets):
+            node = f"r{index}{role}"
+            lines.append(f"v{node} {node} 0 dc {volts[netlist.node_path(cells, list(chain), net)]:.9g}")
+            terminals.append(node)
+        size = " ".join(f"{key}={value}" for key, value in device.params.items())
+        lines.append(f"xr{index} {' '.join(terminals)} {device.model} {size}")
+        names.append((f"sat_{chain[-1][1:]}_{device.name[1:]}", f"@n.xr{index}.n{device.model}[vsat]"))
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    lines += [f"let {name} = {vector}" for name, vector in names]
+    lines += ["wrdata margins.txt " + " ".join(name for name, _ in names), ".endc", ".end"]
+    run("\n".join(lines) + "\n", folder, "replay")
+    return figures.op(folder)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        raise SystemExit("usage: python3 -m rebcon.bench " + "|".join(figures.TRIMMED))
+        raise SystemExit("usage: python3 -m rebcon.bench " + "|".join([*figures.TRIMMED, "op"]))
+    if argv[0] == "op":
+        return figures.emit("rebcon.bench op", lambda: operating_point(*signoff_inputs()))
     return figures.emit(f"rebcon.bench {argv[0]}", lambda: run_trimmed(argv[0], *signoff_inputs()))
 
 

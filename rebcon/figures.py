@@ -127,15 +127,25 @@ def startup(folder, level_band=SETTLE_BAND, current_share=0.05, drift=1e-3):
     return result
 
 
+def read_table(path):
+    """A wrdata file's scale and vectors; a missing or garbled file is an error."""
+    return table(path)
+
+
 def op(folder):
+    """X, Y and the smallest saturation margin, from op.txt and the replay's margins.txt."""
     path = Path(folder) / "op.txt"
     _, vectors = table(path)
     x = float(_vector(vectors, "v(in)", path)[0])
     y = float(_vector(vectors, "v(xdut.xcore.y)", path)[0])
-    margins = {name: float(value[0]) for name, value in vectors.items() if name.startswith("sat_")}
+    margins_path = Path(folder) / "margins.txt"
+    _, found = table(margins_path)
+    margins = {name: float(value[0]) for name, value in found.items() if name.startswith("sat_")}
     if not margins:
-        raise SimulationError("op.txt has no saturation margins")
-    return {"x_v": x, "y_v": y, "level_shift_v": x - y, "sat_margin_v": min(margins.values())}
+        raise SimulationError("margins.txt has no saturation margins")
+    values = {"x_v": x, "y_v": y, "level_shift_v": x - y, "sat_margin_v": min(margins.values())}
+    values.update(margins)
+    return values
 
 
 def emit(program, produce):
@@ -206,4 +216,4 @@ def noise_contrib(folder):
 
 TRIMMED = {"ac": ac, "input": input_, "psr": psr, "noise": noise, "core": input_,
            "noise_contrib": noise_contrib}
-POST = {"loop": loop, "loop_local": loop_local, "power": power, "link": link, "startup": startup, "op": op}
+POST = {"loop": loop, "loop_local": loop_local, "power": power, "link": link, "startup": startup}

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .spice import ROOT, SimulationError, figures
@@ -13,7 +14,8 @@ SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
 def sim(bench, corner, out, config=CONFIG, samples=None, at=None, environment=None):
-    """One bench at one corner (and its samples) in its own folder.
+    """One bench at one corner in its own folder; samples=0 leaves out the mismatch samples
+    that a row of the bench would otherwise draw.
 
     Returns the figures of the nominal run, read from the run folder's logs.
     signoff sim exits non-zero when a row is missed too; that run still has its
@@ -21,7 +23,7 @@ def sim(bench, corner, out, config=CONFIG, samples=None, at=None, environment=No
     """
     out = Path(out)
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
-    if samples:
+    if samples is not None:
         command += ["--samples", str(samples)]
     if at:
         command += ["--at", ",".join(f"{key}={value}" for key, value in at.items())]
@@ -67,7 +69,8 @@ def samples(out, bench, corner):
 
 
 def bench_names(config=CONFIG):
-    """The benches of a configuration, in their order."""
-    import tomllib
+    """The benches of a configuration and of the files it includes, in their order."""
     with open(config, "rb") as handle:
-        return [bench["name"] for bench in tomllib.load(handle).get("bench", [])]
+        data = tomllib.load(handle)
+    names = bench_names(ROOT / data["include"]) if "include" in data else []
+    return names + [bench["name"] for bench in data.get("bench", []) if bench["name"] not in names]

@@ -13,11 +13,12 @@ def table_measure(values):
     return lambda code: values[code]
 
 
-def test_search_picks_the_code_nearest_30_ohm():
-    values = [60 - 2.5 * code for code in range(16)]  # 30 at code 12
-    result = trim.search(table_measure(values))
-    assert result.code == 12
-    assert result.rin_ohm == pytest.approx(30.0)
+@pytest.mark.parametrize("target, expected", [(30.0, 12), (25.0, 14)])
+def test_search_picks_the_code_nearest_the_target(target, expected):
+    values = [60 - 2.5 * code for code in range(16)]  # 30 at code 12, 25 at code 14
+    result = trim.search(table_measure(values), target)
+    assert result.code == expected
+    assert result.rin_ohm == pytest.approx(target)
 
 
 @pytest.mark.parametrize("values, expected", [
@@ -29,7 +30,7 @@ def test_search_picks_the_code_nearest_30_ohm():
     ([48.6 - 2.0 * code - (1.0 if code >= 10 else 0) for code in range(16)], 9),
 ])
 def test_search_nearer_neighbour_in_both_orders(values, expected):
-    assert trim.search(table_measure(values)).code == expected
+    assert trim.search(table_measure(values), 30.0).code == expected
 
 
 def test_search_starts_at_the_mid_code_and_stays_short():
@@ -72,8 +73,9 @@ def test_symmetric_chord_picks_the_right_code_on_a_bent_curve():
         r0 = case["r0_code0_ohm"] - case["step_ohm"] * code
         return 0.2 + r0 * current + case["curvature_ohm_per_a"] * current ** 2
 
-    symmetric = trim.search(lambda code: trim.chord(voltage, code))
-    old = trim.search(lambda code: trim.chord(voltage, code, currents=case["old_chord_currents_a"]))
+    target = case["target_ohm"]
+    symmetric = trim.search(lambda code: trim.chord(voltage, code), target)
+    old = trim.search(lambda code: trim.chord(voltage, code, currents=case["old_chord_currents_a"]), target)
     assert symmetric.code == case["right_code"]
     assert old.code == case["old_chord_code"]
 

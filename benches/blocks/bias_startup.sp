@@ -11,6 +11,7 @@ bias start-up from supply ramps of 1 us and 100 us, with the conveyor and its lo
 
 .include ../../cells/bias.spice
 .include ../../cells/ccii.spice
+.include ../../cells/ccbias.spice
 .include ../../cells/tia.spice
 .include ../../cells/driver.spice
 .include ../photodiode.spice
@@ -22,12 +23,13 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 xpd in junction 0 photodiode
 xbias nsink ncx pcas pcore vref ptia pdrv vdd 0 bias
-xccii in y z zb nsink ncx pcas pcore vref vdd 0 ccii
+xccb g gf nsf pbf pzf pl pls pls plsf nsink ncx pcas pcore vref vdd 0 ccbias
+xccii in y z zb g gl gl gf nsf pbf pzf pl plsf ncx vdd 0 ccii
 * stand-in for rcomp
 rstring1 zb y 30
 rstring2 y 0 130
-xtia z tout ptia vdd 0 tia
-xdriver tout out pdrv vdd 0 driver
+xtia z z tout ptia vdd 0 tia
+xdriver tout dsum dsum out pdrv vdd 0 driver
 cload out 0 0.5p
 
 .options method=gear reltol=1e-4

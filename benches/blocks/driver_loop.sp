@@ -27,8 +27,8 @@ cz in 0 0.6p
 vprobe gate sum dc 0 ac 1
 iprobe 0 sum dc 0 ac 0
 
-xtia in tout ptia vdd 0 tia
-xdriver tout sum gate out pdrv vdd 0 driver_core
+xtia in in tout ptia vdd 0 tia
+xdriver tout sum gate out pdrv vdd 0 driver
 cload out 0 0.5p
 
 .control

@@ -27,8 +27,8 @@ rz in zref 40k noisy=0
 vzref zref 0 0.5
 cz in 0 0.6p
 
-xtia in tout ptia vdd 0 tia
-xdriver tout out pdrv vdd 0 driver
+xtia in in tout ptia vdd 0 tia
+xdriver tout dsum dsum out pdrv vdd 0 driver
 cload out 0 0.5p
 
 .control

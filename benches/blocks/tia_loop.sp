@@ -10,6 +10,7 @@ tia loop gain by Tian's method, fed by the conveyor's Z and loaded with the driv
 
 .include ../../cells/bias.spice
 .include ../../cells/ccii.spice
+.include ../../cells/ccbias.spice
 .include ../../cells/rcomp.spice
 .include ../../cells/tia.spice
 .include ../../cells/driver.spice
@@ -28,15 +29,16 @@ etrim3 trim3 0 vdd 0 {bit3}
 * front end as in rebcon, with the photodiode dark
 xpd in junction 0 photodiode
 xbias nsink ncx pcas pcore vref ptia pdrv vdd 0 bias
-xccii in y z zb nsink ncx pcas pcore vref vdd 0 ccii
+xccb g gf nsf pbf pzf pl pls pls plsf nsink ncx pcas pcore vref vdd 0 ccbias
+xccii in y z zb g gl gl gf nsf pbf pzf pl plsf ncx vdd 0 ccii
 xrcomp zb y trim0 trim1 trim2 trim3 vdd 0 rcomp
 
 * probes between the tia input node and the gate
 vprobe gate z dc 0 ac 1
 iprobe 0 z dc 0 ac 0
 
-xtia gate z tout ptia vdd 0 tia_core
-xdriver tout out pdrv vdd 0 driver
+xtia gate z tout ptia vdd 0 tia
+xdriver tout dsum dsum out pdrv vdd 0 driver
 cload out 0 0.5p
 
 .control

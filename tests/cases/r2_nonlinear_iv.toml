@@ -4,6 +4,7 @@
 r0_code0_ohm = 45.0
 step_ohm = 1.8
 curvature_ohm_per_a = 5.0e4
+target_ohm = 30.0
 right_code = 8
 old_chord_code = 4
 old_chord_currents_a = [-20e-6, -120e-6]

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and what was done. Block benches are under `benches/blocks/`, the whole-macro benches under `benches/`.
+Each entry is a failure met while building the first cut or the conveyor revision, with its cause and what was done. Block benches are under `benches/blocks/`, the whole-macro benches under `benches/`.
 
 ## Conveyor and bias
 
@@ -22,6 +22,22 @@ Each entry is a failure met while building the first cut, with its cause and wha
 | Supply rejection near 0 dB at 100 MHz | the ground capacitance at the mirror's input node d draws a ripple current that the copies repeat twice into Z | a 0.43 pF MIM from vdd into the X cascode's source dx takes the same current back out of the X branch before the mirror sees it (see the recorded attempts) |
 | The sink that makes pcas let pcas move against vdd at low frequency (-19.7 dB at ff_hot, 1 MHz, with every other bias line ideal) | the pcas diode's 20 kOhm turns the sink's drain conductance into a voltage, and a cascode on the sink does not fit at the hot corners | the sink lengthened from 0.5 to 2 um |
 | The X stack ran out of room at ss_hot (follower margin -0.06 V), so the follower's current followed vdd and Rin rose | the mirror's Vsg sets the top of the stack, and at 105 C its overdrive was 0.24 V | the mirror devices twice as wide: Rin at ss_hot from 47.5 to 36.8 Ohm and supply rejection there from +1.0 to -9.0 dB, with the bandwidth at tt 231 MHz instead of 240 |
+
+## Conveyor revision
+
+Runs named `scratch` are `signoff sim` runs of the project's benches on a scratch copy of the tree with the cell under change, at the corner named.
+
+| what failed | cause | fix |
+| --- | --- | --- |
+| The mirror loop's pb line sat at 0.03 V and its sink was in triode | an undegenerated NMOS on the degenerated sink line's gate voltage drew 50% more than its share | pb's sink moved to the plain nsink line |
+| mcg had no room at ff_hot (-0.19 V) | in a flipped follower Vds(mx) + Vds(mcg) equals Vsg(mx), 0.52 V at ff_hot, and a resistor drop for n grows with the constant-gm current | n set by a dense diode's extra overdrive over mcg's, with only a short rppd, and mcg widened to lower its Vdsat |
+| The copies' cascodes could not be biased at ss_hot: their gate had to sit below 0.05 V | the cascodes' Vsg (0.70 V with body effect at 13 uA/um) on top of the mirror's degeneration drop | pz line with a rppd load in place of a sink, and the Z cascode widened to 300 um |
+| The level shifter drew 2.2 mA at ff_hot | raising vref for a higher X made the servo raise the level shifter's current to hold X - Y | level shifter narrowed from 100 to 66 um |
+| The level shifter's source and cascode fell into triode at ss_hot and passed the supply into g | pcas, made for the mirror, set lsm too high at the hot corners | own line pl for the cascode |
+| The replica's X sink had 40 mV less room than the main one at ss_hot | the replica's Y was at vss while the main Y sits 30 to 60 mV up | replica Y at 14% of vref; tying it to the real Y was tried and dropped, because the servo then cancelled the Rcomp feedback at DC and the tester read 69 to 80 Ohm |
+| With the X branch 25% lower (less noise), the trim railed at code 15 at both slow corners and the input loop margin fell to 56 degrees | 1/gm of the follower rose with the current | kept at 0.68 mA at tt |
+| Supply rejection fell from -20.8 dB (tt) to about 0 dB | the first cut's 0.43 pF feed-forward capacitor cancelled the ground capacitance of the mirror's input node at one corner; without it the copied ripple current returns | not fixed; see the recorded attempts and the pending list |
+| After the revision the tester's chord trimmed the slow cold corner to 39.5 Ohm at 10 MHz and the fast dies railed near code 0 | the follower still drifts about 10 Ohm from 27 C, 1.2 V to -40 C, 1.08 V at ss, and rx rose with the revision | target moved to 25 Ohm, string resized to 94 to 182 Ohm in 5.9 Ohm steps |
 
 ## Recorded attempts
 
