@@ -9,18 +9,18 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: main
 
 setup:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 
 main: setup
 	$(PYTHON) -m rebcon.report main tt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # recorded runs, results committed under runs/

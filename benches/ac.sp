@@ -3,6 +3,9 @@
 .param code=8
 ipd junction 0 dc 0 ac 1
 
+* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -10,6 +10,9 @@ xdut in out trim0 trim1 trim2 trim3 vdd 0 z z probe sum gl gl pls pls rebcon_cor
 vprobe sum probe dc 0 ac {vac}
 iprobe 0 probe dc 0 ac {iac}
 
+* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

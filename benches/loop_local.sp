@@ -15,6 +15,9 @@ iprobe 0 probe dc 0 ac {iac}
 vprobes plsd probes dc 0 ac {vacs}
 iprobes 0 probes dc 0 ac {iacs}
 
+* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -4,6 +4,9 @@
 .param v_start=0 t_ramp=1u
 ipd junction 0 dc 0
 
+* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

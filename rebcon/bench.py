@@ -107,7 +107,7 @@ def operating_point(header, netlist_path, folder):
         size = " ".join(f"{key}={value}" for key, value in device.params.items())
         lines.append(f"xr{index} {' '.join(terminals)} {device.model} {size}")
         names.append((f"sat_{chain[-1][1:]}_{device.name[1:]}", f"@n.xr{index}.n{device.model}[vsat]"))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    lines += [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
     lines += [f"let {name} = {vector}" for name, vector in names]
     lines += ["wrdata margins.txt " + " ".join(name for name, _ in names), ".endc", ".end"]
     run("\n".join(lines) + "\n", folder, "replay")

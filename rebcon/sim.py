@@ -13,7 +13,7 @@ RECORDS = ROOT / "benches" / "records.toml"
 SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
-def sim(bench, corner, out, config=CONFIG, samples=None, at=None, environment=None):
+def sim(bench, corner, out, config=CONFIG, samples=None, at=None, environment=None, schematic=False):
     """One bench at one corner in its own folder; samples=0 leaves out the mismatch samples
     that a row of the bench would otherwise draw.
 
@@ -25,6 +25,8 @@ def sim(bench, corner, out, config=CONFIG, samples=None, at=None, environment=No
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(out)]
     if samples is not None:
         command += ["--samples", str(samples)]
+    if schematic:
+        command.append("--schematic")
     if at:
         command += ["--at", ",".join(f"{key}={value}" for key, value in at.items())]
     env = dict(os.environ, **(environment or {}))

@@ -137,7 +137,8 @@ def test_startup_refuses_a_dead_operating_point(tmp_path):
 def test_operating_point_takes_the_smallest_margin_in_either_order(tmp_path, margins):
     names = " ".join(f"sat_d{index}" for index in range(len(margins)))
     values = " ".join(str(value) for value in margins)
-    (tmp_path / "op.txt").write_text(f" a v(in) v(xdut.xcore.y) {names}\n 1 0.21 0.04 {values}\n")
+    (tmp_path / "op.txt").write_text(" a v(in) v(xdut.xcore.y)\n 1 0.21 0.04\n")
+    (tmp_path / "margins.txt").write_text(f" a {names}\n 1 {values}\n")
     result = figures.op(tmp_path)
     assert result["sat_margin_v"] == pytest.approx(-0.02)
     assert result["level_shift_v"] == pytest.approx(0.17)
@@ -145,5 +146,8 @@ def test_operating_point_takes_the_smallest_margin_in_either_order(tmp_path, mar
 
 def test_operating_point_without_margins_fails(tmp_path):
     (tmp_path / "op.txt").write_text(" a v(in) v(xdut.xcore.y)\n 1 0.21 0.04\n")
+    with pytest.raises(spice.SimulationError):
+        figures.op(tmp_path)
+    (tmp_path / "margins.txt").write_text(" a v(in)\n 1 0.2\n")
     with pytest.raises(spice.SimulationError):
         figures.op(tmp_path)

@@ -1,0 +1,44 @@
+from pathlib import Path
+
+import pytest
+
+from rebcon import netlist, spice
+
+CASES = Path(__file__).parent / "cases"
+
+
+def cells():
+    return netlist.subcircuits((CASES / "hierarchy.sp").read_text())
+
+
+def test_ports_resolve_to_the_nets_above():
+    found = cells()
+    assert netlist.node_path(found, ["xdut", "xinner"], "p") == "in"
+    assert netlist.node_path(found, ["xdut", "xinner"], "q") == "xdut.mid"
+    assert netlist.node_path(found, ["xdut", "xinner"], "vss") == "0"
+    assert netlist.node_path(found, ["xdut"], "b") == "out"
+
+
+def test_inner_nets_are_named_by_the_instance_path():
+    assert netlist.node_path(cells(), ["xdut", "xinner"], "n1") == "xdut.xinner.n1"
+    assert netlist.node_path(cells(), ["xdut"], "mid") == "xdut.mid"
+
+
+def test_mos_devices_keep_terminal_order_and_sizes():
+    devices = netlist.mos_devices(cells(), "inner")
+    assert [device.name for device in devices] == ["xm2", "xm3"]
+    assert devices[0].nets == ["n1", "p", "vss", "vss"]
+    assert devices[1].params == {"w": "8u", "l": "0.13u", "ng": "2"}
+
+
+def test_unknown_instance_or_cell_fails():
+    with pytest.raises(spice.SimulationError):
+        netlist.node_path(cells(), ["xdut", "xmissing"], "p")
+    with pytest.raises(spice.SimulationError):
+        netlist.mos_devices(cells(), "missing_cell")
+
+
+def test_mos_with_missing_terminal_fails():
+    broken = netlist.subcircuits(".subckt bad a b\nxm1 a b sg13_lv_nmos w=1u l=1u\n.ends bad\n")
+    with pytest.raises(spice.SimulationError):
+        netlist.mos_devices(broken, "bad")
