@@ -37,8 +37,24 @@ def prepare(folder):
     return folder
 
 
+KLU = re.compile(r"^\.option klu\s*$", re.IGNORECASE | re.MULTILINE)
+
+
 def run(deck, folder, name):
-    """Write deck as folder/name.sp, run it in batch mode and return its log."""
+    """Write deck as folder/name.sp, run it in batch mode and return its log.
+
+    KLU's operating point fails on a few mismatch samples where the default solver
+    converges, so a deck that asks for KLU and fails is run once more without it.
+    """
+    try:
+        return _run_once(deck, folder, name)
+    except SimulationError:
+        if not KLU.search(deck):
+            raise
+        return _run_once(KLU.sub("* default solver, after KLU failed on this deck", deck), folder, name)
+
+
+def _run_once(deck, folder, name):
     folder = prepare(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)

@@ -151,3 +151,30 @@ def test_operating_point_without_margins_fails(tmp_path):
     (tmp_path / "margins.txt").write_text(" a v(in)\n 1 0.2\n")
     with pytest.raises(spice.SimulationError):
         figures.op(tmp_path)
+
+
+def test_a_deck_that_fails_under_klu_is_run_again_without_it(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(deck, folder, name):
+        calls.append(deck)
+        if ".option klu" in deck:
+            raise spice.SimulationError("operating point failed")
+        return "done"
+
+    monkeypatch.setattr(spice, "_run_once", fake)
+    assert spice.run("* t\n.option klu\n.end\n", tmp_path, "t") == "done"
+    assert len(calls) == 2 and ".option klu" not in calls[1]
+
+
+def test_a_failing_deck_without_klu_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def fake(deck, folder, name):
+        calls.append(deck)
+        raise spice.SimulationError("operating point failed")
+
+    monkeypatch.setattr(spice, "_run_once", fake)
+    with pytest.raises(spice.SimulationError):
+        spice.run("* t\n.end\n", tmp_path, "t")
+    assert len(calls) == 1
