@@ -58,8 +58,9 @@ and pl, the Z cascode's gate filter) and the level-shift servo with its replica.
 Budgets and what was measured
 -----------------------------
 
-Each budget is checked at the corner named, at the trimmed code, on the schematic with
-wire loads. The measured column names the run.
+Each budget is checked at the corner named, at the trimmed code. The measured column
+comes from ``signoff run signoff/rebcon.toml`` on 2026-12-24, with ccii and rcomp as
+extracted and the other cells as schematics, unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -69,38 +70,42 @@ wire loads. The measured column names the run.
      - measured
    * - saturation margin, every conveyor device
      - at least 50 mV at every corner
-     - at least 0 at every corner, 0.1 mV at ss_hot (``op`` bench, ``signoff run``); the
-       50 mV target is not reached at either 1.08 V corner, see Design failures
+     - at least 6.7 mV (ss_cold) and 8.0 mV (ss_hot), 20 to 30 mV at the other corners
+       (``op`` bench); the 50 mV target is not reached at the 1.08 V corners
    * - X level
      - 0.25 to 0.34 V over the corners
-     - 0.22 (ss_cold) to 0.29 V (ff_hot), ``op`` bench
+     - 0.226 (ss_cold) to 0.300 V (ff_hot), ``op`` bench
    * - mirror loop phase margin
      - 60 degrees at the worst corner
-     - 77 degrees at ff_cold, unity gain at 206 to 309 MHz (``loop_local`` bench)
+     - 72.2 degrees at ss_hot, unity gain at 356 to 542 MHz (``loop_local`` bench)
    * - level-shift servo phase margin
      - 60 degrees
-     - 84 degrees at ss_cold (``loop_local`` bench)
+     - 81.7 degrees at ss_cold (``loop_local`` bench)
    * - input loop (Rcomp) phase margin
-     - 58 degrees on the schematic at the trimmed code
-     - 59 degrees worst over 20 samples (ss_cold), ``input`` bench
+     - 58 degrees on the schematic at the worst code and corner
+     - 59.2 degrees at the trimmed code (ss_cold, 20 samples); 48.9 degrees at code 15 at
+       ff_cold in the recorded 16-code sweep (schematic), so the worst code misses it
    * - supply to X at 100 MHz
      - at most -53 dB
-     - -30 to -35 dB (``psr.x_gain_db``), not met
+     - -28.9 (ss_hot) to -34.6 dB (``psr.x_gain_db``), not met
    * - supply rejection, 1 to 100 MHz
      - -26 dB
-     - about 0 dB, not met; see Design failures
+     - -3.1 to +2.0 dB, not met; see Design failures
    * - noise at 50 MHz
      - 17 pA/rtHz at ff_hot
-     - 23.4 pA/rtHz at ff_hot, 19.9 at tt (``noise`` bench); breakdown by device in the
+     - 23.5 pA/rtHz at ff_hot, 20.1 at tt (``noise`` bench); breakdown by device in the
        recorded noise contributions at ff_hot
    * - power at tt
      - at most 7 mW
-     - 6.2 mW (``power`` bench)
+     - 5.94 mW (``power`` bench)
    * - trim range
      - process spread and 3 sigma of mismatch, two codes spare at each end, Re(Zin)
        positive at every code
-     - taps from 94 to 182 Ohm in 5.9 Ohm steps; codes 3 to 13 over 20 samples at the
-       five corners; every code's Re(Zin) in the recorded 16-code sweep
+     - taps from 94 to 182 Ohm in 5.9 Ohm steps; over 200 samples (schematic) the codes
+       span 6 to 10 at tt and 8 to 13 at ss_cold; Re(Zin) positive at every code and
+       corner, 5.7 Ohm at the lowest (code 15, ff_hot); the input loop's margin over those samples
+       falls to 54.5 degrees at ss_cold, which the locked row does not judge (it runs the
+       nominal die)
 
 The tester's target moved from 30 to 25 Ohm. The chord at 27 C and 1.2 V reads about
 2 Ohm below the 10 MHz value at tt, and the slow cold corner still drifts about 10 Ohm

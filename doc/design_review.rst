@@ -137,9 +137,10 @@ revision's plan) is listed after them with the test or run that covers each.
        Rcomp loop; at 1/gm near 150 Ohm and Rin of 20 Ohm the damping gives about 40
        degrees.
      - blocks rcomp_phase_margin at the lowest Rin
-     - The X branch stays at 0.68 mA at tt (1/gm near 75 Ohm). A version at 25% less
+     - The X branch stays at 0.65 mA at tt (1/gm near 75 Ohm). A version at 25% less
        current was simulated and dropped because its input-loop margin fell to 56
-       degrees.
+       degrees. The trimmed margin is 59.2 degrees at worst; at code 15 on a fast die it
+       is 48.9 degrees.
      - ``rcomp_phase_margin`` at every corner and 20 samples; ``make codes`` (every code)
    * - V3
      - One rppd ratio cannot give both the ss_cold and the ss_hot stack rows: either mx
@@ -148,7 +149,7 @@ revision's plan) is listed after them with the test or run that covers each.
      - n is set by a dense diode's extra overdrive over mcg's and a short rppd, so the
        drop below vdd follows mx's Vdsat rather than the core current; the 50 mV target
        is still not reached at the 1.08 V corners (Design failures).
-     - ``saturation_margin`` at every corner
+     - ``saturation_margin`` at every corner (at least 6.7 mV)
    * - V4
      - pb and pcas follow vdd, so the level shifter cascode's drain junction and overlap
        inject ripple into g (about 21 fF allowed for -53 dB), and mbc injects into ZB.
@@ -167,9 +168,10 @@ revision's plan) is listed after them with the test or run that covers each.
      - The copies carry the loop current Ig too (3.4 Ig), and 0.4 Ig flows in Rcomp with
        no sink.
      - low: power and the X window
-     - Ig cut to about 20 uA; the Z sink is sized for twice the X sink plus Ig; the 8 uA
-       in Rcomp moves Y by about 1 mV, which the trim absorbs.
-     - ``power`` (6.2 mW at tt); ``transimpedance`` and ``link`` (output level)
+     - Ig is one unit of the sink line, about 25 uA at tt; the Z sink is sized for twice
+       the X sink plus Ig; the 10 uA in Rcomp moves Y by about 1.5 mV, which the trim
+       absorbs.
+     - ``power`` (5.94 mW at tt); ``transimpedance`` and ``link`` (output level)
    * - V7
      - Widening the project's x_level window to fit the revision would ease a gate.
      - process

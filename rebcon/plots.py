@@ -1,4 +1,4 @@
-"""Datasheet plots: python3 -m rebcon.plots writes doc/*.png from fresh schematic runs."""
+"""Datasheet plots: python3 -m rebcon.plots writes doc/*.png from fresh signoff sim runs (drawn cells extracted)."""
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -21,7 +21,7 @@ def trimmed_ac(corner):
     folders = {}
     for name in ("ac", "input"):
         out = BUILD / "plots" / corner / name
-        values = sim(name, corner, out)
+        values = sim(name, corner, out, samples=0)
         folders[name] = out / "spec" / name / corner
     freq, out = figures.read(folders["ac"], "ac.txt", "v(out)")
     freq_in, z_in = figures.read(folders["input"], "input.txt", "v(in)")
@@ -30,7 +30,7 @@ def trimmed_ac(corner):
 
 def link_run():
     out = BUILD / "plots" / "link"
-    sim("link", "tt", out)
+    sim("link", "tt", out, samples=0)
     return figures.read(out / "spec" / "link" / "tt", "link.txt", "v(out)")
 
 
@@ -51,7 +51,7 @@ def main():
     bottom.set_ylim(0, 150)
     bottom.set_xlim(1, 3000)
     bottom.grid(True, which="both", alpha=0.3)
-    figure.suptitle("rebcon transimpedance and input impedance, trimmed, schematic")
+    figure.suptitle("rebcon transimpedance and input impedance, trimmed, core extracted")
     figure.tight_layout()
     figure.savefig(DOC / "transimpedance.png", dpi=80)
 
@@ -62,7 +62,7 @@ def main():
     axis.plot(phase * 1e9, out[judged] * 1e3, ",", alpha=0.5)
     axis.set_xlabel("time in two bits (ns)")
     axis.set_ylabel("out (mV)")
-    axis.set_title("155 Mb/s PRBS-7, 10 to 60 uA, tt, schematic")
+    axis.set_title("155 Mb/s PRBS-7, 10 to 60 uA, tt, core extracted")
     figure.tight_layout()
     figure.savefig(DOC / "eye.png", dpi=80)
     print("wrote doc/transimpedance.png and doc/eye.png")

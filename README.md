@@ -32,7 +32,29 @@ The macro holds no logic: the trim pins steer the switch tree directly, with one
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-24 on this tree: the conveyor (ccii) and the Rcomp string as extracted from their drawn layouts, ccbias, the TIA, the driver and the bias as schematics with estimated wire loads. signoff labels such a mixed run "on the schematic", since four of its cells are schematics. The trimmed rows run the trim search for each corner and sample first. Worst corner first, then the range over the five corners.
+
+| row | limit | worst | range | status |
+| --- | --- | --- | --- | --- |
+| bandwidth | at least 100 MHz | 180 MHz (ss_cold) | 180 to 249 | met |
+| transimpedance | at least 66 dBOhm | 67.6 dBOhm (ff_cold) | 67.6 to 69.5 | met |
+| input resistance after trim | 20 to 40 Ohm | 32.6 Ohm (ss_cold) | 24.9 to 32.6 | met |
+| input resistance, 20 mismatch samples | 20 to 40 Ohm | 23.9 Ohm (ff_hot) | 23.9 to 35.1 | met |
+| supply rejection, 1 to 100 MHz | at most -20 dB | +2.0 dB (ss_hot) | -3.1 to +2.0 | missed at every corner |
+| TIA phase margin | at least 55 deg | 108 deg (ss_cold) | 108 to 118 | met |
+| Rcomp loop phase margin | at least 55 deg | 59.2 deg (ss_cold) | 59.2 to 69.1 | met |
+| driver phase margin | at least 55 deg | 90.8 deg (ss_hot) | 90.8 to 102 | met |
+| local loops (mirror loop, level-shift servo) | at least 55 deg | 72.2 deg (ss_hot) | 72.2 to 76.2 | met |
+| input noise at 50 MHz | at most 20 pA/rtHz | 23.5 pA/rtHz (ff_hot) | 17.5 to 23.5 | missed at tt (20.1), ss_hot and ff_hot |
+| power at tt | at most 8 mW | 5.94 mW | | met |
+| link errors, 155 Mb/s PRBS-7 | 0 | 0 | 0 at every corner | met |
+| eye opening at tt | at least 70% | 87.3% | | met |
+| start-up, 1 us and 100 us ramps | at most 20 us | 5.0 us (ss_hot) | 2.3 to 5.0 | met |
+| saturation margin, every conveyor device (own row) | at least 0 | 6.7 mV (ss_cold) | 6.7 to 29.8 mV | met |
+| X in the dark (own row) | 0.18 to 0.26 V | 0.300 V (ff_hot) | 0.226 to 0.300 | missed at tt, ff_cold, ff_hot |
+| model bandwidth error | at most 10% | | | model not built |
+
+The drawn core alone, `signoff run signoff/core.toml` on the same day: zero DRC errors and an LVS match for both cells (ccii 35,026 um², rcomp 130,400 um²), the trimmed input resistance with the core extracted and the rest as schematics met at the five corners, our own LU.b and wide-line counts at zero, and the planted layout fault caught. It ends SIGNOFF PASS.
 
 Rows still missed, and parts not built yet, stand on the sign-off's pending list with their best figures. The design failures met on the way, with the recorded attempts of each missed row, are in Design failures, the review's findings with the test or run that covers each in Design review, and the conveyor's revision with its budgets in Conveyor revision (all under `doc/`).
 

@@ -57,8 +57,19 @@ Each attempt names the run that measured it: `make` at each corner (`python3 -m 
 | input resistance | tried, not kept | follower narrowed to 375 and 400 um (closer to the core's density), core 1.5 times wider at K = 8 | drift unchanged at 10.6 to 11.3 Ohm (scratch runs of the `input` deck at code 11) |
 | supply rejection | 5 | the K = 8 core with matched PMOS cascodes (attempt 4 of the input resistance) | ss_hot from -9.0 to -13.1 dB, ff_hot -18.1 dB, tt -20.8 dB, ss_cold -14.2 dB (`signoff run`) |
 | noise | tried, not kept | rppd sinks in place of the X and Z sink transistors (350 and 175 Ohm) | 24.9 against 24.5 pA/rtHz at tt: the resistor's own noise is no lower at 0.2 V of headroom, and the resistor takes 1.9 dB of transimpedance (scratch runs of the `noise` and `ac` decks at code 8) |
+| supply rejection | 6 | the conveyor revision (low-voltage mirror, degenerated sources, no feed-forward capacitor), narrow X cascode, small Z and ZB cascodes | tt -0.5, ss_cold +0.6, ss_hot +2.0, ff_cold -3.1, ff_hot -1.6 dB (`signoff run`, core extracted) |
+| supply rejection | tried, not kept | X cascode at 20 um and the level shifter's cascode at 20 um, to cut the capacitance on n and g | -11.4 dB at 100 MHz at tt (a scratch probe run at code 9); not kept, because 20 um cascodes need more gate drive than the bias lines give at 1.08 V, judged from the op bench's device figures and not simulated |
+| input resistance | 5 | the conveyor revision, tester's target 25 Ohm, string 94 to 182 Ohm in 5.9 Ohm steps | 24.9 (ff_hot) to 32.6 Ohm (ss_cold), met at every corner; 20 samples 23.9 to 35.1 Ohm (`signoff run`) |
+| noise | 1, not kept | the revision's first build: 0.2 V across the sink degeneration, X at 0.32 V | tt 17.9, ss_hot 19.7, ff_hot 21.0 pA/rtHz, but saturation margins of -0.13 to -0.28 V at four corners (scratch runs of the `noise` and `op` benches) |
+| noise | 2, not kept | X branch 25% lower, sink degeneration at 0.1 V | tt 19.4, ss_cold 16.7, ss_hot 22.1, ff_cold 17.1, ff_hot 22.6 pA/rtHz, but the trim railed at code 15 at both slow corners and the input loop's margin fell to 56 degrees (scratch runs) |
+| noise | 3 | the revision as built: mirror degeneration 0.1 V, sinks 50 mV, filtered pb, pz and sink lines | tt 20.1, ss_cold 17.5, ss_hot 23.0, ff_cold 17.9, ff_hot 23.5 pA/rtHz (`signoff run`, core extracted) |
+| saturation margin | 1 | the conveyor revision | at least 6.7 mV at every corner, met (`signoff run`); the 50 mV budget is not reached |
 
-Noise has had no kept attempt. The levers left are the X-branch current and the mirror's overdrive, and both are held by the headroom at 1.08 V: halving the current needs the local gm boost of the follower that the plan names, so that rx stays near 80 Ohm.
+Supply rejection, analysis. At 100 MHz the output moves with the supply through three paths of about equal weight: X ripple (-30 to -35 dB at X, about 18 times at the output and, through the Rcomp feedback, about 3 times more), the mirror node's capacitance to ground (n follows vdd), and the Z and ZB cascodes' drain capacitance. Meeting -20 dB needs each about seven times smaller. Sizing alone gave at most 11 dB of the 20 needed before the cascodes left saturation. What remains is a regulated rail for the conveyor's PMOS side (about 0.15 V of headroom, which the 1.08 V stack does not have once the mirror is degenerated) or a cancellation, which the revision was asked not to rest on.
+
+Noise, analysis. At ff_hot the X sink's and the mirror's degeneration resistors and the mirror input device give 44% of the noise power, the Z side 22% and the level shifter 12% (recorded noise contributions at ff_hot). A degenerated source's noise current approaches 4kT/R, so only a larger drop lowers it, and the drop is bounded by the X stack at ss_hot, 1.08 V, where the saturation margins are already under 10 mV.
+
+Before the revision, noise had no kept attempt.
 
 ## TIA and driver
 

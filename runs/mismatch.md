@@ -7,9 +7,9 @@ The verdicts are signoff sim's own lines, quoted as it printed them.
 
 ## tt
 
-195 samples measured, 5 failed to run. Re(Zin) 25.2 to 27.7 Ohm (mean 26.5, sigma 0.60); input-loop margin at least 57.1 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 25.2 to 27.7 Ohm (mean 26.5, sigma 0.61); input-loop margin at least 57.1 deg; 0 samples at code 0 or 15.
 
-Codes: 6: 11, 7: 49, 8: 91, 9: 39, 10: 5.
+Codes: 6: 11, 7: 51, 8: 93, 9: 40, 10: 5.
 
 The three lowest and three highest samples:
 
@@ -25,20 +25,14 @@ The three lowest and three highest samples:
 signoff sim:
 
     row input_resistance, met on the schematic: 26.1694 Ohm (at least 20, at most 40) at tt
-    row input_resistance_mismatch, not measured: 5 of 200 runs gave no value: at tt sample 33, the command of bench input exited with 1: rebcon.bench input: ngspice exited with 1 on /work/main/build/report/mismatch/tt/spec/input/tt_sample_33/trim_code10.sp; see build/report/mismatch/tt/spec/input/tt_sample_33/command.log
+    row input_resistance_mismatch, met on the schematic: 25.2109 Ohm (at least 20, at most 40) at tt sample 60; 200 values from 25.211 to 27.702
     row rcomp_phase_margin, met on the schematic: 59.3146 deg (at least 55) at tt
-
-- sample 33: /work/main/build/report/mismatch/tt/spec/input/tt_sample_33/command.log holds no figures
-- sample 124: /work/main/build/report/mismatch/tt/spec/input/tt_sample_124/command.log holds no figures
-- sample 158: /work/main/build/report/mismatch/tt/spec/input/tt_sample_158/command.log holds no figures
-- sample 168: /work/main/build/report/mismatch/tt/spec/input/tt_sample_168/command.log holds no figures
-- sample 173: /work/main/build/report/mismatch/tt/spec/input/tt_sample_173/command.log holds no figures
 
 ## ss_cold
 
-196 samples measured, 4 failed to run. Re(Zin) 29.9 to 37.2 Ohm (mean 33.3, sigma 1.41); input-loop margin at least 54.5 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 29.9 to 37.2 Ohm (mean 33.3, sigma 1.40); input-loop margin at least 54.5 deg; 0 samples at code 0 or 15.
 
-Codes: 8: 2, 9: 14, 10: 54, 11: 77, 12: 41, 13: 8.
+Codes: 8: 2, 9: 14, 10: 57, 11: 78, 12: 41, 13: 8.
 
 The three lowest and three highest samples:
 
@@ -54,11 +48,6 @@ The three lowest and three highest samples:
 signoff sim:
 
     row input_resistance, met on the schematic: 32.7121 Ohm (at least 20, at most 40) at ss_cold
-    row input_resistance_mismatch, not measured: 4 of 200 runs gave no value: at ss_cold sample 76, the command of bench input exited with 1: rebcon.bench input: ngspice exited with 1 on /work/main/build/report/mismatch/ss_cold/spec/input/ss_cold_sample_76/trim_code10.sp; see build/report/mismatch/ss_cold/spec/input/ss_cold_sample_76/command.log
+    row input_resistance_mismatch, met on the schematic: 37.1549 Ohm (at least 20, at most 40) at ss_cold sample 115; 200 values from 29.855 to 37.155
     row rcomp_phase_margin, met on the schematic: 56.4411 deg (at least 55) at ss_cold
-
-- sample 76: /work/main/build/report/mismatch/ss_cold/spec/input/ss_cold_sample_76/command.log holds no figures
-- sample 130: /work/main/build/report/mismatch/ss_cold/spec/input/ss_cold_sample_130/command.log holds no figures
-- sample 160: /work/main/build/report/mismatch/ss_cold/spec/input/ss_cold_sample_160/command.log holds no figures
-- sample 167: /work/main/build/report/mismatch/ss_cold/spec/input/ss_cold_sample_167/command.log holds no figures
 
