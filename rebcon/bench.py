@@ -10,16 +10,16 @@ from pathlib import Path
 
 from . import figures, netlist
 from .deck import build, check_code, signoff_inputs
-from .spice import ROOT, SimulationError, run
+from .spice import ROOT, SimulationError, run, table
 from .trim import chord, search
 
 TRIM_CONDITIONS = (27.0, 1.2)
 
 
-def trim(header, netlist, folder, provided=None):
+def trim(header, netlist_path, folder, provided=None):
     """The tester's search at 27 C and 1.2 V on the very netlist the corner run uses."""
     def measure(code):
-        deck = build(ROOT / "benches" / "trim.sp", header, netlist, code=code,
+        deck = build(ROOT / "benches" / "trim.sp", header, netlist_path, code=code,
                      conditions=TRIM_CONDITIONS, provided=provided)
         run(deck, folder, f"trim_code{code}")
         currents, v_in = figures.read(folder, "trim.txt", "v(in)")
@@ -51,19 +51,19 @@ CORE_CELLS = ("ccii", "rcomp")
 DECKS = {"core": ("input",), "noise_contrib": ("ac", "noise_contrib")}
 
 
-def run_trimmed(name, header, netlist, folder):
+def run_trimmed(name, header, netlist_path, folder):
     if name not in figures.TRIMMED:
         raise SystemExit(f"unknown trimmed bench {name}; known: {', '.join(figures.TRIMMED)}")
     provided = CORE_CELLS if name == "core" else None
     values = {}
     code = forced_code()
     if code is None:
-        result = trim(header, netlist, folder, provided)
+        result = trim(header, netlist_path, folder, provided)
         code = result.code
         values["trim_rin_ohm"] = result.rin_ohm
     values["code"] = code
     for deck_name in DECKS.get(name, (name,)):
-        deck = build(ROOT / "benches" / f"{deck_name}.sp", header, netlist, code=code, provided=provided)
+        deck = build(ROOT / "benches" / f"{deck_name}.sp", header, netlist_path, code=code, provided=provided)
         run(deck, folder, deck_name)
     values.update(figures.TRIMMED[name](folder))
     return values
@@ -89,7 +89,7 @@ def operating_point(header, netlist_path, folder):
     deck = build(ROOT / "benches" / "op.sp", header, netlist_path)
     probe = "wrdata nodes.txt " + " ".join(f"v({node})" for node in nodes)
     run(deck.replace("\n.endc\n", f"\n{probe}\n.endc\n"), folder, "op")
-    _, voltages = figures.read_table(Path(folder) / "nodes.txt")
+    _, voltages = table(Path(folder) / "nodes.txt")
     volts = {"0": 0.0}
     for node in nodes:
         if f"v({node})" not in voltages:

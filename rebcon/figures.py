@@ -127,11 +127,6 @@ def startup(folder, level_band=SETTLE_BAND, current_share=0.05, drift=1e-3):
     return result
 
 
-def read_table(path):
-    """A wrdata file's scale and vectors; a missing or garbled file is an error."""
-    return table(path)
-
-
 def op(folder):
     """X, Y and the smallest saturation margin, from op.txt and the replay's margins.txt."""
     path = Path(folder) / "op.txt"
