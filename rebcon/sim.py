@@ -1,7 +1,6 @@
 """Runs through `signoff sim`, so that corners, model headers and benches come from the configuration."""
 
 import os
-import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -10,7 +9,6 @@ from .spice import ROOT, SimulationError, figures
 
 CONFIG = ROOT / "signoff" / "rebcon.toml"
 RECORDS = ROOT / "benches" / "records.toml"
-SUMMARY = re.compile(r"^(\S+) (\S+): (.*)$")
 
 
 def sim(bench, corner, out, config=CONFIG, samples=None, at=None, environment=None, schematic=False):
@@ -62,7 +60,7 @@ def verdicts(out):
 
 
 def samples(out, bench, corner):
-    """The figures of every mismatch sample of a run made with samples, in sample order."""
+    """The run folder of every mismatch sample of a run made with samples, by sample number."""
     base = Path(out) / "spec" / bench
     folders = sorted(base.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
