@@ -4,15 +4,15 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test pytest signoff codes noise-contrib mismatch crossings plots setup clean
+.PHONY: all main test pytest signoff codes noise-contrib mismatch crossings compression eye15 plots setup clean
 
-all: main
+all: model main
 
 setup:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 
-main: setup
+main: setup model
 	$(PYTHON) -m rebcon.report main tt
 
 test: pytest layout signoff
@@ -20,7 +20,7 @@ test: pytest layout signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # recorded runs, results committed under runs/
@@ -36,11 +36,25 @@ mismatch: setup
 crossings: setup
 	$(PYTHON) -m rebcon.report crossings
 
-plots: setup
+compression: setup model
+	$(PYTHON) -m rebcon.report compression
+
+eye15: setup model
+	$(PYTHON) -m rebcon.report eye15
+
+plots: setup model layout
 	$(PYTHON) -m rebcon.plots
 
 clean:
 	rm -rf build
+
+# the Verilog-A model, compiled for ngspice
+.PHONY: model
+model: build/osdi/rebcon.osdi
+
+build/osdi/rebcon.osdi: models/rebcon.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
 
 # every drawn cell's GDS under build/gds, from its KLayout script
 LAYOUT_CELLS := rcomp ccii

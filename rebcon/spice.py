@@ -29,11 +29,19 @@ def kit_root():
 
 
 def prepare(folder):
-    """Make a run folder with the kit's start-up file beside the deck."""
+    """Make a run folder with a start-up file beside the deck.
+
+    Under the sign-off run it is the run's own, which also loads the configuration's
+    compiled Verilog-A; elsewhere it is the kit's.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = kit_root() / ".spiceinit"
-    shutil.copyfile(init, folder / ".spiceinit")
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and (Path(given) / ".spiceinit").is_file():
+        init = Path(given) / ".spiceinit"
+    if init.resolve() != (folder / ".spiceinit").resolve():
+        shutil.copyfile(init, folder / ".spiceinit")
     return folder
 
 

@@ -198,3 +198,13 @@ def test_scale_that_does_not_rise_is_refused(freq):
 def test_nan_is_refused():
     with pytest.raises(measure.MeasureError):
         measure.bandwidth(FREQ, np.where(FREQ > 1e8, np.nan, 1.0))
+
+
+def test_prbs15_has_its_period_and_balance():
+    from rebcon.prbs import prbs15
+    bits = prbs15(2 * 32767)
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert int(bits[:32767].sum()) == 16384
+    # no run of ones longer than 15, no run of zeros longer than 14
+    runs = np.diff(np.flatnonzero(np.diff(np.concatenate([[2], bits[:32767], [2]]))))
+    assert runs.max() == 15
