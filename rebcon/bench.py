@@ -69,6 +69,33 @@ def run_trimmed(name, header, netlist_path, folder):
     return values
 
 
+PHOTODIODE_CARD = "cj junction anode 10p"
+PHOTODIODE_PF = (1, 2, 5, 10, 20, 30, 40, 50)
+
+
+def photodiode_sweep(header, netlist_path, folder):
+    """Bandwidth and transimpedance against the photodiode's capacitance, at the tester's code for 10 pF."""
+    code = forced_code()
+    values = {}
+    if code is None:
+        result = trim(header, netlist_path, folder)
+        code = result.code
+        values["trim_rin_ohm"] = result.rin_ohm
+    values["code"] = code
+    deck = build(ROOT / "benches" / "ac.sp", header, netlist_path, code=code)
+    if deck.count(PHOTODIODE_CARD) != 1:
+        raise SimulationError(f"the ac deck does not hold '{PHOTODIODE_CARD}' once")
+    for picofarads in PHOTODIODE_PF:
+        name = f"ac_{picofarads}pf"
+        run(deck.replace(PHOTODIODE_CARD, f"cj junction anode {picofarads}p")
+            .replace("wrdata ac.txt", f"wrdata {name}.txt"), folder, name)
+        freq, out = figures.read(folder, f"{name}.txt", "v(out)")
+        found = figures.ac_response(freq, out)
+        values[f"bw_{picofarads}pf_mhz"] = found["bw_mhz"]
+        values[f"zt_{picofarads}pf_dbohm"] = found["zt_dbohm"]
+    return values
+
+
 # the conveyor's two cells, by their instance path from the fixture's top level
 CONVEYOR = ((("xdut", "xcore", "xccii"), "ccii"), (("xdut", "xcore", "xccb"), "ccbias"))
 STRUCTURE = ("benches/fixture.spice", "cells/rebcon.spice", "cells/ccii.spice", "cells/ccbias.spice")
@@ -117,9 +144,11 @@ def operating_point(header, netlist_path, folder):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        raise SystemExit("usage: python3 -m rebcon.bench " + "|".join([*figures.TRIMMED, "op"]))
+        raise SystemExit("usage: python3 -m rebcon.bench " + "|".join([*figures.TRIMMED, "op", "photodiode"]))
     if argv[0] == "op":
         return figures.emit("rebcon.bench op", lambda: operating_point(*signoff_inputs()))
+    if argv[0] == "photodiode":
+        return figures.emit("rebcon.bench photodiode", lambda: photodiode_sweep(*signoff_inputs()))
     return figures.emit(f"rebcon.bench {argv[0]}", lambda: run_trimmed(argv[0], *signoff_inputs()))
 
 

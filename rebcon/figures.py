@@ -27,10 +27,13 @@ def read(folder, name, *wanted):
     return (scale, *(_vector(vectors, want, path) for want in wanted))
 
 
-def ac(folder):
-    freq, out = read(folder, "ac.txt", "v(out)")
+def ac_response(freq, out):
     return {"zt_dbohm": measure.db(measure.at(freq, out, MIDBAND)),
             "bw_mhz": measure.bandwidth(freq, out, MIDBAND) / 1e6}
+
+
+def ac(folder):
+    return ac_response(*read(folder, "ac.txt", "v(out)"))
 
 
 def input_(folder):
@@ -127,6 +130,19 @@ def startup(folder, level_band=SETTLE_BAND, current_share=0.05, drift=1e-3):
     return result
 
 
+def trim_settle(folder, steps=(2e-6, 22e-6), resolution=50e-6):
+    """Time after each forced-current step until V(in) stays within the tester's resolution."""
+    time, v_in = read(folder, "trim_settle.txt", "v(in)")
+    values = {}
+    for name, start, end in (("rise", steps[0], steps[1]), ("fall", steps[1], time[-1])):
+        window = (time >= start) & (time <= end)
+        final = float(v_in[window][-1])
+        values[f"settle_{name}_us"] = measure.settle_time(time[window], v_in[window], start, resolution,
+                                                          final=final) * 1e6
+    values["settle_us"] = max(values["settle_rise_us"], values["settle_fall_us"])
+    return values
+
+
 def op(folder):
     """X, Y and the smallest saturation margin, from op.txt and the replay's margins.txt."""
     path = Path(folder) / "op.txt"
@@ -211,4 +227,5 @@ def noise_contrib(folder):
 
 TRIMMED = {"ac": ac, "input": input_, "psr": psr, "noise": noise, "core": input_,
            "noise_contrib": noise_contrib}
-POST = {"loop": loop, "loop_local": loop_local, "power": power, "link": link, "startup": startup}
+POST = {"loop": loop, "loop_local": loop_local, "power": power, "link": link, "startup": startup,
+        "trim_settle": trim_settle}

@@ -119,18 +119,22 @@ def sample_bits(time, signal, bit_time, delay, count):
     return np.interp(points, time, signal)
 
 
-def eye(time, signal, bits, bit_time, start, settle_bits=8, phases=32, max_delay_bits=4):
+def eye(time, signal, bits, bit_time, start, settle_bits=8, phases=32, max_delay_bits=4, tie=1e-4):
     """Errors and vertical eye opening of a received bit pattern.
 
     bits are the transmitted bits from time start, one every bit_time. The
     first settle_bits are not judged. The sampling phase and the whole-bit
     delay are searched for the widest opening; bits are decided there against
-    the mean output. Returns (errors, opening as a percent of the mean swing).
+    the mean output. The opening is given as a percent of the mean swing at the
+    same phase. Openings within tie times the swing of the widest count as
+    equal, since a settled level makes the opening flat over many phases while
+    the swing is not; of those the lowest percent is returned.
+    Returns (errors, opening as a percent of the mean swing).
     """
     bits = np.asarray(bits, dtype=int)
     if bits.min() == bits.max():
         raise MeasureError("a pattern of one level has no eye")
-    best = None
+    found = []
     judged = slice(settle_bits, None)
     for shift in range(max_delay_bits + 1):
         for step in range(phases):
@@ -147,15 +151,17 @@ def eye(time, signal, bits, bit_time, start, settle_bits=8, phases=32, max_delay
                 continue
             swing = ones.mean() - zeros.mean()
             opening = ones.min() - zeros.max()
-            if best is None or opening > best[0]:
-                threshold = np.mean(signal[(time >= delay) & (time <= delay + count * bit_time)])
-                errors = int(np.sum((values > threshold) != (sent == 1)))
-                best = (opening, swing, errors)
-    if best is None:
+            threshold = np.mean(signal[(time >= delay) & (time <= delay + count * bit_time)])
+            errors = int(np.sum((values > threshold) != (sent == 1)))
+            found.append((opening, swing, errors))
+    if not found:
         raise MeasureError("no sampling phase gave both levels")
-    opening, swing, errors = best
-    if swing <= 0:
+    widest = max(opening for opening, _, _ in found)
+    scale = max(abs(swing) for _, swing, _ in found)
+    ties = [item for item in found if item[0] >= widest - tie * scale]
+    if any(swing <= 0 for _, swing, _ in ties):
         raise MeasureError("the output does not follow the pattern's polarity")
+    opening, swing, errors = min(ties, key=lambda item: item[0] / item[1])
     return errors, float(100.0 * opening / swing)
 
 

@@ -86,8 +86,9 @@ def _stable_fit(freq, response, zeros, poles, what):
 def clip_levels(current, out, dark_current, slope, grid=(201, 121)):
     """vlo, vhi and their knees from a DC sweep of the output against input current.
 
-    The sweep may run either way. Beyond the lowest output the stage folds back, so
-    the low side is fitted from there to the dark current only.
+    The sweep may run either way. Beyond its highest and its lowest output the stage
+    can fold back, and the model does not, so each side is fitted from the dark current
+    to its extreme only.
     """
     current = np.asarray(current, dtype=float)
     out = np.asarray(out, dtype=float)
@@ -114,9 +115,11 @@ def clip_levels(current, out, dark_current, slope, grid=(201, 121)):
         row, column = np.unravel_index(np.argmin(error), error.shape)
         return float(levels[row]), float(knees[column])
 
-    high_side = current >= dark_current
+    index = np.arange(len(current))
+    high_end = int(np.argmax(np.where(current >= dark_current, out, -np.inf)))
+    high_side = (index <= high_end) & (current >= dark_current)
     low_start = int(np.argmin(np.where(current <= dark_current, out, np.inf)))
-    low_side = (np.arange(len(current)) >= low_start) & (current <= dark_current)
+    low_side = (index >= low_start) & (current <= dark_current)
     if high_side.sum() < 5 or low_side.sum() < 5:
         raise measure.MeasureError("clip: too few points on one side of the dark current")
     high, knee_high = best(high_side, +1)
@@ -303,6 +306,7 @@ def compression_record(header, netlist, folder):
 
 
 def eye_record(header, netlist, folder):
+    """PRBS-15 on the model, and the link bench's PRBS-7 on the model and on the transistors."""
     results, values, _, code = fitted(header, netlist, folder)
     bits = prbs15()
     run(model_deck(values, header, netlist, deck="model_eye.sp", code=code,
@@ -310,6 +314,20 @@ def eye_record(header, netlist, folder):
     time, out = figures.read(folder, "model_eye.txt", "v(out)")
     errors, opening = measure.eye(time, out, bits, BIT_TIME, START)
     results.update({"bits": len(bits), "errors": errors, "eye_pct": opening})
+
+    link = (ROOT / "benches" / "link_pattern.spice").read_text()
+    deck = model_deck(values, header, netlist, deck="model_eye.sp", code=code, extra=link)
+    for old, new in (("tran 0.05n 212u 0 0.1n", "tran 0.05n 1.2u 0 0.1n"), ("wrdata model_eye.txt", "wrdata link.txt")):
+        if old not in deck:
+            raise SimulationError(f"benches/model_eye.sp has no '{old}'")
+        deck = deck.replace(old, new)
+    run(deck, folder, "model_link")
+    model_link = figures.link(folder)
+    run(build(ROOT / "benches" / "link.sp", header, netlist, code=code), folder, "link")
+    transistor_link = figures.link(folder)
+    results.update({"prbs7_errors": model_link["errors"], "prbs7_eye_pct": model_link["eye_pct"],
+                    "prbs7_transistor_errors": transistor_link["errors"],
+                    "prbs7_transistor_eye_pct": transistor_link["eye_pct"]})
     return results
 
 

@@ -265,6 +265,12 @@ def compression():
     corner, value = worst(rows, "p1db_ua")
     lines += ["", f"The lowest 1 dB compression point is {value:.0f} uA at {corner}; the stretch row asks "
               "for at least 150 uA."]
+    ratios = [100 * (values["p1db_ua"] / values["transistor_p1db_ua"] - 1) for _, values in rows
+              if "error" not in values]
+    if ratios:
+        lines += ["", f"The model's 1 dB point lies {min(ratios):.0f} to {max(ratios):.0f}% above the transistors'. "
+                  "Its only nonlinearity is the clip at the output, fitted from the TIA block, so it leaves "
+                  "out any compression ahead of the TIA."]
     write_record("compression.md", lines)
     return 1 if failed else 0
 
@@ -279,17 +285,21 @@ def eye15():
              "conveyor and TIA blocks at that corner, and the model alone carries one period of",
              "PRBS-15 (32767 bits) at 155 Mb/s, 10 to 60 uA with 1 ns edges, through the photodiode",
              "model into 0.5 pF. The opening is in percent of the mean swing, at the best phase.",
+             "For comparison the same bench runs the link bench's PRBS-7 pattern (175 bits, 1.2 us)",
+             "on the model and on the transistors at the same code.",
              "",
-             "| corner | code | bits | errors | eye opening % |",
-             "| --- | --- | --- | --- | --- |"]
+             "| corner | code | PRBS-15 bits | errors | eye opening % | PRBS-7 on the model % | "
+             "PRBS-7 on the transistors % |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
     failed = False
     for corner, values in rows:
         if "error" in values:
             failed = True
-            lines.append(f"| {corner} | did not run: {values['error']} | | | |")
+            lines.append(f"| {corner} | did not run: {values['error']} | | | | | |")
             continue
         lines.append(f"| {corner} | {values['code']:.0f} | {values['bits']:.0f} | {values['errors']:.0f} | "
-                     f"{values['eye_pct']:.1f} |")
+                     f"{values['eye_pct']:.1f} | {values['prbs7_eye_pct']:.1f} ({values['prbs7_errors']:.0f} errors) | "
+                     f"{values['prbs7_transistor_eye_pct']:.1f} ({values['prbs7_transistor_errors']:.0f} errors) |")
     corner, value = worst(rows, "eye_pct")
     lines += ["", f"The narrowest eye is {value:.1f}% at {corner}."]
     write_record("eye_prbs15.md", lines)

@@ -208,3 +208,51 @@ def test_prbs15_has_its_period_and_balance():
     # no run of ones longer than 15, no run of zeros longer than 14
     runs = np.diff(np.flatnonzero(np.diff(np.concatenate([[2], bits[:32767], [2]]))))
     assert runs.max() == 15
+
+
+def write_trim_settle(folder, tau_rise, tau_fall):
+    time = np.linspace(0, 42e-6, 42001)
+    v_in = np.where(time < 2e-6, 0.0, 2.5e-3 * (1 - np.exp(-(time - 2e-6) / tau_rise)))
+    late = time >= 22e-6
+    v_in[late] = 2.5e-3 - 5e-3 * (1 - np.exp(-(time[late] - 22e-6) / tau_fall))
+    rows = "\n".join(f"{t:.9e} {v:.9e}" for t, v in zip(time, v_in))
+    (folder / "trim_settle.txt").write_text(" time v(in)\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(0.1e-6, 0.2e-6), (0.2e-6, 0.1e-6)])
+def test_trim_settle_of_known_exponentials(tmp_path, tau_rise, tau_fall):
+    from rebcon import figures
+    write_trim_settle(tmp_path, tau_rise, tau_fall)
+    values = figures.trim_settle(tmp_path)
+    # within 50 uV of a 2.5 mV step after tau*ln(50), of a 5 mV step after tau*ln(100)
+    assert values["settle_rise_us"] == pytest.approx(tau_rise * np.log(50) * 1e6, rel=0.01)
+    assert values["settle_fall_us"] == pytest.approx(tau_fall * np.log(100) * 1e6, rel=0.01)
+    assert values["settle_us"] == pytest.approx(max(values["settle_rise_us"], values["settle_fall_us"]))
+
+
+def test_trim_settle_needs_its_file(tmp_path):
+    from rebcon import figures
+    from rebcon.spice import SimulationError
+    with pytest.raises(SimulationError):
+        figures.trim_settle(tmp_path)
+
+
+@pytest.mark.parametrize("nudge", [1e-10, -1e-10])
+def test_eye_of_a_flat_opening_takes_the_lowest_percent(nudge):
+    # every one that follows a zero overshoots by 20 mV in the first half of the bit, so the
+    # opening is the same at every phase while the mean swing is larger early in the bit
+    bits = prbs7()
+    time = np.linspace(0, 1.2e-6, 24001)
+    signal = levels(bits, time, 50e-9, 0.5, 0.6)
+    index = np.clip(np.floor((time - 50e-9) / BIT_TIME).astype(int), 0, len(bits) - 1)
+    within = (time - 50e-9) / BIT_TIME - index
+    rising = (bits[index] == 1) & (np.roll(bits, 1)[index] == 0)
+    signal = signal + np.where(rising & (within < 0.5), 0.02, 0.0)
+    # a tiny tilt that changes which of the equal openings is the largest
+    signal = signal + nudge * within
+    errors, opening = measure.eye(time, signal, bits, BIT_TIME, 50e-9)
+    judged = np.arange(8, len(bits))
+    ones = bits[judged] == 1
+    share = np.mean((bits[judged][ones] == 1) & (bits[judged - 1][ones] == 0))
+    assert errors == 0
+    assert opening == pytest.approx(100 * 0.1 / (0.1 + 0.02 * share), rel=1e-3)

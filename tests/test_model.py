@@ -114,13 +114,19 @@ def test_clip_levels_in_either_sweep_order(reverse):
     assert levels["klo"] == pytest.approx(0.03, rel=0.1)
 
 
-def test_clip_levels_leave_out_the_fold_back():
+@pytest.mark.parametrize("reverse", [False, True])
+def test_clip_levels_leave_out_the_fold_back(reverse):
     current = np.linspace(-1e-3, 1e-3, 401)
     out = fit.clip(0.5 + 1500 * current, 0.12, 0.95, 0.03, 0.06)
-    folded = current < -0.5e-3
-    out[folded] = 0.12 + 0.8 * (-0.5e-3 - current[folded]) * 1000
+    folded_low = current < -0.5e-3
+    out[folded_low] = 0.12 + 0.8 * (-0.5e-3 - current[folded_low]) * 1000
+    folded_high = current > 0.4e-3
+    out[folded_high] = out[current <= 0.4e-3][-1] - 0.5 * (current[folded_high] - 0.4e-3) * 1000
+    if reverse:
+        current, out = current[::-1], out[::-1]
     levels = model.clip_levels(current, out, 0.0, 1500)
     assert levels["vlo"] == pytest.approx(0.12, abs=5e-3)
+    assert levels["vhi"] == pytest.approx(0.95, abs=5e-3)
 
 
 def test_clip_levels_need_the_dark_current_inside_the_sweep():

@@ -32,7 +32,7 @@ The macro holds no logic: the trim pins steer the switch tree directly, with one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-24 on this tree: the conveyor (ccii) and the Rcomp string as extracted from their drawn layouts, ccbias, the TIA, the driver and the bias as schematics with estimated wire loads. signoff labels such a mixed run "on the schematic", since four of its cells are schematics. The trimmed rows run the trim search for each corner and sample first. Worst corner first, then the range over the five corners.
+Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-24 on this tree: the conveyor (ccii) and the Rcomp string as extracted from their drawn layouts, ccbias, the TIA, the driver and the bias as schematics with estimated wire loads. signoff labels such a mixed run "on the schematic", since four of its cells are schematics. The trimmed rows run the trim search for each corner and sample first, and the two model rows come from the Verilog-A model fitted from block runs at each corner. Worst corner first, then the range over the five corners. The [datasheet](doc/datasheet.md) gives min, typ and max of each figure with the conditions.
 
 | row | limit | worst | range | status |
 | --- | --- | --- | --- | --- |
@@ -48,29 +48,28 @@ Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-
 | input noise at 50 MHz | at most 20 pA/rtHz | 23.5 pA/rtHz (ff_hot) | 17.5 to 23.5 | missed at tt (20.1), ss_hot and ff_hot |
 | power at tt | at most 8 mW | 5.94 mW | | met |
 | link errors, 155 Mb/s PRBS-7 | 0 | 0 | 0 at every corner | met |
-| eye opening at tt | at least 70% | 87.3% | | met |
+| eye opening at tt | at least 70% | 86.5% | | met |
 | start-up, 1 us and 100 us ramps | at most 20 us | 5.0 us (ss_hot) | 2.3 to 5.0 | met |
 | saturation margin, every conveyor device (own row) | at least 0 | 6.7 mV (ss_cold) | 6.7 to 29.8 mV | met |
 | X in the dark (own row) | 0.18 to 0.26 V | 0.300 V (ff_hot) | 0.226 to 0.300 | missed at tt, ff_cold, ff_hot |
-| model bandwidth error | at most 10% | | | model not built |
+| model bandwidth error (model against transistors) | at most 10% | 0.66% (ff_hot) | 0.08 to 0.66 | met |
+| 1 dB compression, on the model (stretch) | at least 150 uA | 54 uA (ff_cold) | 54 to 112 | missed at every corner |
 
 The drawn core alone, `signoff run signoff/core.toml` on the same day: zero DRC errors and an LVS match for both cells (ccii 35,026 um², rcomp 130,400 um²), the trimmed input resistance with the core extracted and the rest as schematics met at the five corners, our own LU.b and wide-line counts at zero, and the planted layout fault caught. It ends SIGNOFF PASS.
+
+Both planted circuit faults are caught in the same run: the driver's feedback resistor drawn at its input resistor's length fails the transimpedance row, and the Y wire's load estimate entered in picofarads fails the model's bandwidth row, because the block runs that fit the model keep the intended estimate while the whole macro does not. The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max, the trim procedure for the tester, the behavioural model and the curves.
 
 Rows still missed, and parts not built yet, stand on the sign-off's pending list with their best figures. The design failures met on the way, with the recorded attempts of each missed row, are in Design failures, the review's findings with the test or run that covers each in Design review, and the conveyor's revision with its budgets in Conveyor revision (all under `doc/`).
 
 ![transimpedance and input impedance](doc/transimpedance.png)
 
-![eye at tt](doc/eye.png)
-
 ![drawn conveyor](doc/layout_ccii.png)
 
-![drawn Rcomp string](doc/layout_rcomp.png)
-
-The plots come from `make plots` (trimmed at each corner) and `layout/picture.py`.
+The plots come from `make plots` (trimmed at each corner); the datasheet shows the others.
 
 ## Running it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Python 3 with NumPy and the klayout module, and `signoff`, the sign-off command installed on the project's machines. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off; `SIGNOFF OPEN` means every failure is on the pending list, and anything else is a failure.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, OpenVAF, Python 3 with NumPy and the klayout module, and `signoff`, the sign-off command installed on the project's machines. Only `SIGNOFF PASS` on the last line of `signoff run` means signed off; `SIGNOFF OPEN` means every failure is on the pending list, and anything else is a failure.
 
 | command | what it does |
 | --- | --- |
@@ -81,7 +80,10 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, Python
 | `make noise-contrib` | noise contributions by device at ff_hot, written to `runs/noise_ff_hot.md` |
 | `make crossings` | the benches at the crossings of the supply, temperature and passive corners, written to `runs/crossings.md` |
 | `make mismatch` | 200 trimmed mismatch samples at tt and ss_cold, written to `runs/mismatch.md` |
-| `make plots` | the two plots above |
+| `make model` | the Verilog-A model compiled by OpenVAF to `build/osdi/rebcon.osdi` |
+| `make compression` | compression and linearity on the model at every corner, with the transistors' 1 dB point beside it, written to `runs/compression.md` |
+| `make eye15` | a 155 Mb/s PRBS-15 eye on the model at every corner, with the link bench's PRBS-7 on the model and on the transistors, written to `runs/eye_prbs15.md` |
+| `make plots` | the datasheet's plots under `doc/`, from fresh runs |
 
 Every run goes through `signoff sim`, so corners, model headers and benches come from the configuration. Both `make` and `make test` install what is missing (pytest, matplotlib and klayout from PyPI, ngspice from Debian).
 
@@ -90,10 +92,11 @@ Every run goes through `signoff sim`, so corners, model headers and benches come
 | path | contents |
 | --- | --- |
 | `cells/` | one subcircuit a block: ccii (the conveyor's signal path, drawn), ccbias (its bias lines and servo), rcomp (generated by `cells/rcomp.py`, drawn), tia, driver, bias, and the top level rebcon, which only wires them |
+| `models/` | the Verilog-A model of the trimmed macro |
 | `layout/` | the KLayout scripts that draw ccii and rcomp from the kit's PCells, and the layout picture |
-| `benches/` | plain ngspice decks, one a figure; `surround.spice` and `fixture.spice` are the sample netlist that the trim and every trimmed bench share, so a mismatch seed draws the same die in both; `records.toml` holds the crossing corners and the noise breakdown bench for the recorded runs |
+| `benches/` | plain ngspice decks, one a figure; `surround.spice` and `fixture.spice` are the sample netlist that the trim and every trimmed bench share, so a mismatch seed draws the same die in both; `records.toml` holds the crossing corners and the benches of the recorded runs (noise breakdown, the model's records, bandwidth against photodiode capacitance, the trim reading's settling) |
 | `benches/blocks/` | each block's own bench with its neighbours as loads, run by hand |
-| `rebcon/` | the trim procedure, the measurements, the command benches, the own layout-rule measurement and the recorded runs (Python) |
-| `tests/` | pytest tests of the trim, the measurements, the netlist reader and the rule measurement; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
+| `rebcon/` | the trim procedure, the measurements, the command benches, the model's fit and bench, the own layout-rule measurement, the datasheet's table and plots, and the recorded runs (Python) |
+| `tests/` | pytest tests of the trim, the measurements, the model's fit, the datasheet's table, the netlist reader and the rule measurement; `tests/cases/` holds the inputs they use, `tests/faults/` the planted faults |
 | `signoff/` | the two sign-off configurations (the macro, and the drawn core alone), the locked limits (copies, never edited) and the pending list |
 | `runs/` | recorded longer runs, each saying which command made it |

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut or the conveyor revision, with its cause and what was done. Block benches are under `benches/blocks/`, the whole-macro benches under `benches/`.
+Each entry is a failure met while building the first cut, the conveyor revision or the behavioural model, with its cause and what was done. Block benches are under `benches/blocks/`, the whole-macro benches under `benches/`.
 
 ## Conveyor and bias
 
@@ -71,6 +71,24 @@ Noise, analysis. At ff_hot the X sink's and the mirror's degeneration resistors 
 
 Before the revision, noise had no kept attempt.
 
+## Behavioural model
+
+| what failed | cause | fix |
+| --- | --- | --- |
+| With two poles for the current gain the model's bandwidth came out 9 to 14% above the transistors' at tt (fitted to 1, 1.5 and 3 GHz) | the conveyor's current gain has a complex pole pair near 400 MHz (damping about 0.6) and a further pole near 750 MHz | three poles for the current gain and for the TIA and driver, two poles and a zero for the input impedance: 0.1 to 0.5% at tt (scratch fits to the blocks' runs, then the model bench) |
+| A fit one order too high returned a pole in the right half plane at about 1e16 Hz | a response with fewer poles than the form leaves its top coefficient a tiny negative number | the fit steps down one order until every pole lies in the left half plane and within 30 times the band's top |
+| The first PRBS-15 eye on the model read 98.9% where the transistors read 87.3% on PRBS-7 | a 0.5 ns time step damped the ringing of the complex poles | the same 0.1 ns step as the link bench (87.6% on the model at tt) |
+| The clip fit at ss_cold put the upper clip at 0.74 V and gave 1 dB compression at 25 uA | the driver folds back above 0.84 V at ss_cold, and the fit took in the falling part | each side of the clip is fitted from the dark current to its extreme only; the model keeps its clip where the transistors fold back (said in the datasheet) |
+| The model's 1 dB point lies 5 to 27% above the transistors' (runs/compression.md) | the model's only nonlinearity is the output clip of the TIA block | not mended; the record says so |
+
+Dark current into the TIA, found with the model. The conveyor sends 31 uA (ss_hot) to 213 uA (ff_cold) into the TIA in the dark, 128 uA at tt, so the dark output sits at 0.57 to 0.75 V and the room for signal up to the clip is 0.1 to 0.37 V. Device currents at tt (the model's conveyor block, schematic): the Z copy carries 1459 uA against the mirror's 673 uA, a ratio of 2.17 where the fingers give 2, because its drain sits at 0.75 V and the mirror's input at 0.92 V and the 0.13 um PMOS has a low output resistance; the Z sink carries 2.063 times the X sink, as its fingers give. The pz line was meant to put the copies' drains near n but is a divider that does not track n.
+
+| row | attempt | change | result |
+| --- | --- | --- | --- |
+| compression (stretch) | 1, not kept | the pz line's lower resistor from 23 to 90 and 95 um, to lift the copies' drains to n | at tt the dark current falls from 128 to 19 uA, but over the corners it spans -154 (ss_hot) to +93 uA (ff_cold) against 31 to 213 uA before, because n moves with the pb line and pz with vdd (scratch runs of the model's conveyor block at each corner, schematic) |
+
+A cure needs the pz line derived from the pb line, so that the copies' drains follow n at every corner. That is a new bias topology and is not built.
+
 ## TIA and driver
 
 | what failed | cause | fix |
@@ -96,4 +114,5 @@ Before the revision, noise had no kept attempt.
 | The first Tian combination returned about -0.5 for a known loop gain of 100 | a wrong sign convention in the textbook form that was first typed in | Middlebrook's combination of the two injections, checked against a two-pole loop in `tests/cases/tian_two_pole.sp` |
 | The trim run stopped on a singular-matrix warning | the open branches of the switch tree float at DC and ngspice warns before gmin stepping solves them | warnings that gmin stepping resolves no longer stop a run; errors, aborted runs and missing vectors still do |
 | The operating point of a ramp bench was taken at 0 V | a PWL supply is at 0 V at t = 0 | the supply has its own DC value for the operating point |
+| The eye opening read 87.1% or 93.7% on the same waveform, depending on the output's number of digits | a settled level makes the widest opening equal at many sampling phases while the mean swing is not, and the first of the equal phases was taken | openings within 1e-4 of the swing count as equal, and the lowest percent of them is returned |
 | An eye opening read 0 where a bit was wrong | a sampling phase on the bit boundary averages both levels | kept: the error count at the best phase is what decides, and the opening is not positive |
