@@ -87,7 +87,34 @@ Dark current into the TIA, found with the model. The conveyor sends 31 uA (ss_ho
 | --- | --- | --- | --- |
 | compression (stretch) | 1, not kept | the pz line's lower resistor from 23 to 90 and 95 um, to lift the copies' drains to n | at tt the dark current falls from 128 to 19 uA, but over the corners it spans -154 (ss_hot) to +93 uA (ff_cold) against 31 to 213 uA before, because n moves with the pb line and pz with vdd (scratch runs of the model's conveyor block at each corner, schematic) |
 
-A cure needs the pz line derived from the pb line, so that the copies' drains follow n at every corner. That is a new bias topology and is not built.
+| compression (stretch) | 2, not kept | Z sink from 54 to 59, 60 and 62 fingers (its rppd strips with it), to sink what the copy delivers | 1 dB compression at least 97, 108 and 130 uA (ss_cold) and 165, 183 and 220 uA at tt, but the Z cascode leaves saturation at ff_hot (-2.9 mV at 59 fingers, -12.1 mV at 60), and at 62 the dark output falls to 0.23 V at ss_hot (scratch runs of the `model` and `op` benches at each corner, schematic) |
+| compression (stretch) | 3, not kept | Z sink at 58 fingers | 1 dB compression 88 (ss_cold) to 201 uA, 149 uA at tt; every saturation margin held, but the Z cascode's margin at ff_hot falls from 23 to 6 mV and the crossing corner ff_hot_low, already at -18 mV, would fall further (scratch runs of the `model` and `op` benches, schematic) |
+
+A cure needs the pz line derived from the pb line, so that the copies' drains follow n at every corner and the copy ratio stays at 2. That is a new bias topology, which needs its own review, and is not built. The sink-side fixes above only move the dark current's spread (about 215 uA over the corners) up or down, and the Z cascode's headroom at ff_hot bounds how far down.
+
+## Headroom
+
+The rows below all meet the same bound: the room in the conveyor's stacks at 1.08 V.
+
+X level, analysis. X spans 74 mV over the corners (0.226 V at ss_cold to 0.300 V at ff_hot), against a window of 80 mV. The saturation row needs X at ss_hot no lower than about 0.245 V, where the X and Z sinks' margins run out, and X at ff_hot then sits near 0.29 V. Meeting the window needs X flatter over process, not lower.
+
+| row | attempt | change | result |
+| --- | --- | --- | --- |
+| X level (own row) | 1 | the conveyor revision, X raised for the degenerated sinks | 0.226 to 0.300 V, missed at tt (0.2604), ff_cold and ff_hot (`signoff run`, core extracted) |
+| X level (own row) | 2, not kept | vref 2.7% lower (xrr2 from 128 to 121 um) | 0.220 to 0.293 V, met at tt (0.254), missed at ff_cold (0.266) and ff_hot; smallest saturation margin 2.6 mV at ss_hot; Rin 25.0 to 32.9 Ohm (scratch runs of the `op` and `input` benches, schematic) |
+| X level (own row) | 3, not kept | vref 5.3% lower (xrr2 at 114 um) | 0.213 to 0.285 V, missed at ff_hot only, but the Z sink leaves saturation at ss_hot (-4.3 mV) (scratch runs, schematic) |
+
+Crossing corners. The crossings run misses the saturation row at ff_hot_low (ff devices, 1.08 V, 105 C), where the Z copy's cascode sits 18 mV into triode, and at ss_hot_passive_bcs (ss devices, fast passives), where the pl line's NMOS sink sits 22 mV into triode.
+
+| row | attempt | change | result |
+| --- | --- | --- | --- |
+| saturation at the crossings | 1, not kept | pz line's lower resistor from 23 to 30 um, lifting the copies' drains | the Z copy's cascode recovers at ff_hot_low, but the Z sink leaves saturation there (-10.8 mV) and the margin stays -12.4 mV (scratch runs of the `op` bench at the crossing and locked corners, schematic) |
+| saturation at the crossings | 2, not kept | the same resistor at 40 um | ff_hot_low unchanged at -12.4 mV, and the Z copy leaves saturation at ss_hot (-13.5 mV) and ss_hot_passive_bcs (-42.9 mV) (scratch runs) |
+| saturation at the crossings | 3, not kept | pl line's resistor from 9.1 to 8 and 7 um, lifting pl | ss_hot_passive_bcs from -22.2 to -9.0 mV at 8 um; at 7 um the pl sink recovers and the Z copy leaves saturation instead (-2.1 mV); ff_hot_low unchanged (scratch runs) |
+
+Each fix moves the shortfall to the next device of the same stack: at 1.08 V and 105 C the Z branch (copy, cascode, TIA input, cascode, sink, degeneration) and the level shifter's branch have no 20 mV left to share, which is the same bound as the saturation budget below.
+
+Saturation budget, analysis. The conveyor's own budget of 50 mV on every device is not reached: the X and Z sinks and the mirror sit 6 to 10 mV from the edge at the slow corners (`op` bench). Attempts 2 and 3 of the X level show the trade: every 7 mV taken off X costs the sinks about 6 mV of margin at ss_hot. The budget needs about 40 mV more room in the X stack at 1.08 V, and the only place left for it is the sinks' degeneration, which sets the noise (see the noise analysis).
 
 ## TIA and driver
 
