@@ -77,32 +77,34 @@ def transimpedance(results):
     save(figure, "transimpedance.png")
 
 
-def noise():
+def corner_curves(curve, limit, label, title, name):
+    """One curve a corner against frequency, with the specification's limit dotted."""
     figure, axis = plt.subplots(figsize=(6, 4))
     for corner in LOCKED_CORNERS:
-        freq, density = figures.read(folder("noise", corner), "noise.txt", "inoise_spectrum")
-        axis.semilogx(freq / 1e6, np.abs(density) * 1e12, label=corner)
-    axis.axhline(20, color="grey", linestyle=":")
+        freq, values = curve(corner)
+        axis.semilogx(freq / 1e6, values, label=corner)
+    axis.axhline(limit, color="grey", linestyle=":")
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("input-referred noise (pA/rtHz)")
+    axis.set_ylabel(label)
     axis.legend(fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title("Input-referred noise current, trimmed, core extracted")
-    save(figure, "noise.png")
+    axis.set_title(title)
+    save(figure, name)
+
+
+def noise():
+    def curve(corner):
+        freq, density = figures.read(folder("noise", corner), "noise.txt", "inoise_spectrum")
+        return freq, np.abs(density) * 1e12
+    corner_curves(curve, 20, "input-referred noise (pA/rtHz)",
+                  "Input-referred noise current, trimmed, core extracted", "noise.png")
 
 
 def supply_rejection():
-    figure, axis = plt.subplots(figsize=(6, 4))
-    for corner in LOCKED_CORNERS:
+    def curve(corner):
         freq, out, _, supply = figures.read(folder("psr", corner), "psr.txt", "v(out)", "v(in)", "v(vdd)")
-        axis.semilogx(freq / 1e6, 20 * np.log10(np.abs(out / supply)), label=corner)
-    axis.axhline(-20, color="grey", linestyle=":")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("supply to output (dB)")
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.set_title("Supply rejection, trimmed, core extracted")
-    save(figure, "psr.png")
+        return freq, 20 * np.log10(np.abs(out / supply))
+    corner_curves(curve, -20, "supply to output (dB)", "Supply rejection, trimmed, core extracted", "psr.png")
 
 
 def eye(results):
