@@ -40,9 +40,12 @@ and pl, the Z cascode's gate filter) and the level-shift servo with its replica.
   low-impedance node n. gld and gl are separate ports of ``ccii``, joined at the top
   level, so the loop bench opens the loop there.
 - Copies: mz (twice mx) and mb (0.4 times mx) share gl, each with its degeneration
-  resistor scaled from Rm. Their PMOS cascodes take the line pzf, which puts their drains
-  near n, so the three mirror devices see about the same Vds.
-- Z sink: 60 units of the sink line's unit (twice the X sink and the copied Ig), under
+  resistor scaled from Rm. Their PMOS cascodes take the line pzf, which was meant to put
+  their drains near n, so that the three mirror devices see the same Vds. As built it puts
+  them 0.17 V below n at tt and does not follow n over the corners, so mz copies 2.17
+  times mx and the conveyor sends 31 to 213 uA of dark current into the TIA (Design
+  failures, Behavioural model).
+- Z sink: 54 units of the sink line's unit (twice the X sink and the copied Ig), under
   the cascode xcz whose filtered gate follows g, so its drain sits near X.
 - Level shifter: a PMOS follower from Y to g in its own n-well, fed by a long PMOS source
   xlss with a cascode xlsc. The servo sets xlss's current from a replica so that
