@@ -342,28 +342,53 @@ vss_rail = Channel(["vss"], sink_res_y + sink_res_length + 0.8, RAIL)
 channels = [vdd_rail, mirror_tracks, copy_tracks, output_tracks, follower_tracks, sink_tracks, vss_rail]
 
 
+def centroid_row(row, kind_, size, height, counts, tie, resistors, res_y, groups, tracks, source_side):
+    """Common-centroid units with their ties and dummies, each unit over or under its rppd.
+
+    tie is (y, net, rail, well) for the tie drops and res_y the resistors' bottom edge;
+    tracks is (gate, drain, source) channels; source_side names the bar ("low" or "high")
+    that faces the resistor.
+    Returns the x of every tie.
+    """
+    unit, length, fingers = size
+    tie_y, net, rail, well = tie
+    gate_tracks, drain_tracks, source_tracks = tracks
+    half, middle = centroid(counts)
+    ties = []
+    for item in with_ties(half, middle):
+        if item == "tie":
+            x = row.tie(height, well=well)
+            drop(x, tie_y, net, rail)
+            ties.append(x)
+            continue
+        device = row.mos(kind_, unit, length, fingers)
+        source_bar = device.high if source_side == "high" else device.low
+        centre = (source_bar[0] + source_bar[2]) / 2
+        if item == "dummy":
+            strap(device)
+            rppd(centre, res_y, *resistors[list(groups)[0]], shorted=True)
+            vertical("Metal1", centre, source_bar[1], rail.y[net], WIRE, net)
+            drawing.via(centre, rail.y[net], "Metal1", "Metal2")
+            continue
+        drain, gate, source = transistor(item)[2]
+        low_head, high_head = rppd(centre, res_y, *resistors[item])
+        near, far = (low_head, high_head) if source_side == "high" else (high_head, low_head)
+        drop(*device.gate, gate, gate_tracks)
+        # the low bar first, as hook keeps clear of the wires already drawn
+        for side, bar in (("low", device.low), ("high", device.high)):
+            if side == source_side:
+                hook(bar, source, source_tracks, beyond=near)
+            else:
+                hook(bar, drain, drain_tracks)
+        drop(centre, far, far_end(groups[item], source), rail)
+    return ties
+
+
 # sink row: the common-centroid sinks, then xmig with its resistor
 row = Row(0.0, sink_y)
-sink_half, sink_middle = centroid(sink_counts)
-for item in with_ties(sink_half, sink_middle):
-    if item == "tie":
-        drop(row.tie(sink_height), sink_y + sink_height - 0.3, "vss", vss_rail)
-        continue
-    device = row.mos("nmos", sink_unit, sink_length, sink_fingers)
-    centre = (device.high[0] + device.high[2]) / 2
-    if item == "dummy":
-        strap(device)
-        rppd(centre, sink_res_y, *sink_resistor[list(SINKS)[0]], shorted=True)
-        vertical("Metal1", centre, device.high[1], vss_rail.y["vss"], WIRE, "vss")
-        drawing.via(centre, vss_rail.y["vss"], "Metal1", "Metal2")
-        continue
-    drain, gate, source = transistor(item)[2]
-    res_width, res_length = sink_resistor[item]
-    low_head, high_head = rppd(centre, sink_res_y, res_width, res_length)
-    drop(*device.gate, gate, follower_tracks)
-    hook(device.low, drain, follower_tracks)
-    hook(device.high, source, sink_tracks, beyond=low_head)
-    drop(centre, high_head, far_end(SINKS[item], source), vss_rail)
+centroid_row(row, "nmos", (sink_unit, sink_length, sink_fingers), sink_height, sink_counts,
+             (sink_y + sink_height - 0.3, "vss", vss_rail, False), sink_resistor, sink_res_y, SINKS,
+             (follower_tracks, follower_tracks, sink_tracks), "high")
 
 drain, gate, source = transistor("xmig")[2]
 device = row.mos("nmos", mig_width, mig_length, mig_fingers)
@@ -388,29 +413,9 @@ for width, count in level_source:
     hook(device.low, source, vdd_rail)
     hook(device.high, drain, copy_tracks)
 
-mirror_half, mirror_middle = centroid(mirror_counts)
-mirror_ties = []
-for item in with_ties(mirror_half, mirror_middle):
-    if item == "tie":
-        x = row.tie(mirror_height, well=True)
-        drop(x, mirror_y + 0.3, "vdd", vdd_rail)
-        mirror_ties.append(x)
-        continue
-    device = row.mos("pmos", mirror_unit, mirror_length, mirror_fingers)
-    centre = (device.low[0] + device.low[2]) / 2
-    if item == "dummy":
-        strap(device)
-        rppd(centre, mirror_res_y, *mirror_resistor[list(MIRRORS)[0]], shorted=True)
-        vertical("Metal1", centre, device.low[1], vdd_rail.y["vdd"], WIRE, "vdd")
-        drawing.via(centre, vdd_rail.y["vdd"], "Metal1", "Metal2")
-        continue
-    drain, gate, source = transistor(item)[2]
-    res_width, res_length = mirror_resistor[item]
-    low_head, high_head = rppd(centre, mirror_res_y, res_width, res_length)
-    drop(*device.gate, gate, mirror_tracks)
-    hook(device.low, source, mirror_tracks, beyond=high_head)
-    hook(device.high, drain, copy_tracks)
-    drop(centre, low_head, far_end(MIRRORS[item], source), vdd_rail)
+mirror_ties = centroid_row(row, "pmos", (mirror_unit, mirror_length, mirror_fingers), mirror_height,
+                           mirror_counts, (mirror_y + 0.3, "vdd", vdd_rail, True), mirror_resistor, mirror_res_y,
+                           MIRRORS, (mirror_tracks, copy_tracks, mirror_tracks), "low")
 mirror_left = mirror_ties[0]
 mirror_centre = (mirror_ties[0] + mirror_ties[-1]) / 2
 pmos_right = row.cursor
