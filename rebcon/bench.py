@@ -46,6 +46,15 @@ def forced_code():
         raise ValueError(f"REBCON_CODE={text!r} is not a code from 0 to 15") from None
 
 
+def tester_code(header, netlist_path, folder, provided=None):
+    """The code that REBCON_CODE forces, else the tester's search; with the search's chord."""
+    code = forced_code()
+    if code is not None:
+        return code, {"code": code}
+    result = trim(header, netlist_path, folder, provided)
+    return result.code, {"trim_rin_ohm": result.rin_ohm, "code": result.code}
+
+
 # the core configuration hands over only the drawn cells; the deck takes the rest as schematics
 CORE_CELLS = ("ccii", "rcomp")
 DECKS = {"core": ("input",), "noise_contrib": ("ac", "noise_contrib")}
@@ -55,13 +64,7 @@ def run_trimmed(name, header, netlist_path, folder):
     if name not in figures.TRIMMED:
         raise SystemExit(f"unknown trimmed bench {name}; known: {', '.join(figures.TRIMMED)}")
     provided = CORE_CELLS if name == "core" else None
-    values = {}
-    code = forced_code()
-    if code is None:
-        result = trim(header, netlist_path, folder, provided)
-        code = result.code
-        values["trim_rin_ohm"] = result.rin_ohm
-    values["code"] = code
+    code, values = tester_code(header, netlist_path, folder, provided)
     for deck_name in DECKS.get(name, (name,)):
         deck = build(ROOT / "benches" / f"{deck_name}.sp", header, netlist_path, code=code, provided=provided)
         run(deck, folder, deck_name)
@@ -75,13 +78,7 @@ PHOTODIODE_PF = (1, 2, 5, 10, 20, 30, 40, 50)
 
 def photodiode_sweep(header, netlist_path, folder):
     """Bandwidth and transimpedance against the photodiode's capacitance, at the tester's code for 10 pF."""
-    code = forced_code()
-    values = {}
-    if code is None:
-        result = trim(header, netlist_path, folder)
-        code = result.code
-        values["trim_rin_ohm"] = result.rin_ohm
-    values["code"] = code
+    code, values = tester_code(header, netlist_path, folder)
     deck = build(ROOT / "benches" / "ac.sp", header, netlist_path, code=code)
     if deck.count(PHOTODIODE_CARD) != 1:
         raise SimulationError(f"the ac deck does not hold '{PHOTODIODE_CARD}' once")

@@ -31,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures, fit, measure
-from .bench import forced_code, trim
+from .bench import tester_code
 from .deck import build, signoff_inputs
 from .prbs import BIT_TIME, START, prbs15, source_text
 from .spice import ROOT, SimulationError, run
@@ -224,13 +224,7 @@ def characterise(header, netlist, folder, code):
 
 def fitted(header, netlist, folder):
     """Trim, then fit the model at the code; the card is left in the run folder."""
-    results = {}
-    code = forced_code()
-    if code is None:
-        result = trim(header, netlist, folder)
-        code = result.code
-        results["trim_rin_ohm"] = result.rin_ohm
-    results["code"] = code
+    code, results = tester_code(header, netlist, folder)
     values, quality = characterise(header, netlist, folder, code)
     (Path(folder) / "model_card.spice").write_text(card(values) + "\n")
     return results, values, quality, code

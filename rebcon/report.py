@@ -243,9 +243,9 @@ def compression():
              "The last column is a DC sweep of the transistors at the same corner and code, for",
              "comparison.",
              "",
-             f"The loss is the fall of the large-signal transimpedance (the output's step over the",
-             f"current) against the first 1 uA step; the linearity is the largest gap between the",
-             f"transfer and its end-point line from the dark to that current, in percent of the step.",
+             "The loss is the fall of the large-signal transimpedance (the output's step over the",
+             "current) against the first 1 uA step; the linearity is the largest gap between the",
+             "transfer and its end-point line from the dark to that current, in percent of the step.",
              f"Both are given at {points}.",
              "",
              "| corner | code | dark out V | vhi V | 0.1 dB uA | 1 dB uA | loss dB | linearity % | "
