@@ -4,7 +4,7 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test pytest signoff codes noise-contrib mismatch crossings compression eye15 plots setup clean
+.PHONY: all main test pytest signoff codes noise-contrib mismatch crossings compression eye15 psr-paths plots setup clean
 
 all: model main
 
@@ -41,6 +41,9 @@ compression: setup model
 
 eye15: setup model
 	$(PYTHON) -m rebcon.report eye15
+
+psr-paths: setup model layout
+	$(PYTHON) -m rebcon.report psr_paths
 
 plots: setup model layout
 	$(PYTHON) -m rebcon.plots

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import figures, netlist
+from . import figures, measure, netlist
 from .deck import build, check_code, signoff_inputs
 from .spice import ROOT, SimulationError, run, table
 from .trim import chord, search
@@ -138,14 +138,74 @@ def operating_point(header, netlist_path, folder):
     return figures.op(folder)
 
 
+PATH_BLOCKS = ("bias", "ccbias", "ccii", "rcomp", "tia", "driver")
+PATH_POINTS_MHZ = (1, 10, 100)
+
+
+def split_supplies(text, rippled):
+    """rebcon_core as rebcon_paths, each block on a supply pin of its own, and the line
+    that places it in the fixture with the blocks in rippled on vdd and the rest on vq."""
+    cells = netlist.subcircuits(text)
+    core, top = cells.get("rebcon_core"), cells.get("rebcon")
+    if core is None or top is None:
+        raise SimulationError("cells/rebcon.spice has no rebcon_core or no rebcon")
+    lines, inside = [], False
+    for raw in text.splitlines():
+        words = raw.split()
+        if words[:2] == [".subckt", "rebcon_core"]:
+            inside = True
+            lines.append(" ".join([".subckt", "rebcon_paths", *words[2:], *(f"vdd_{block}" for block in PATH_BLOCKS)]))
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+            lines.append(".ends rebcon_paths")
+            continue
+        if inside and words and words[0][0].lower() == "x":
+            block = words[-1].lower()
+            if block not in PATH_BLOCKS or words.count("vdd") != 1:
+                raise SimulationError(f"cannot give {words[0]} ({block}) a supply pin of its own")
+            words[words.index("vdd")] = f"vdd_{block}"
+            lines.append(" ".join(words))
+            continue
+        if inside:
+            lines.append(raw)
+    wiring = [instance for instance in top["instances"] if instance.model == "rebcon_core"]
+    if len(wiring) != 1:
+        raise SimulationError("rebcon does not place rebcon_core once")
+    fixture = dict(zip(top["ports"], ["in", "out", "trim0", "trim1", "trim2", "trim3", "vq", "0"]))
+    nets = [fixture.get(net, net) for net in wiring[0].nets]
+    supplies = ["vdd" if block in rippled else "vq" for block in PATH_BLOCKS]
+    lines.append(" ".join(["xdut", *nets, *supplies, "rebcon_paths"]))
+    return "\n".join(lines)
+
+
+def supply_paths(header, netlist_path, folder):
+    """Supply to output at 1, 10 and 100 MHz with the ripple on each block's own pin alone, and on all."""
+    code, values = tester_code(header, netlist_path, folder)
+    deck = build(ROOT / "benches" / "psr_paths.sp", header, netlist_path, code=code)
+    if deck.count("* PATHS\n") != 1:
+        raise SimulationError("benches/psr_paths.sp does not hold its '* PATHS' line once")
+    wiring = (ROOT / "cells" / "rebcon.spice").read_text()
+    for name, rippled in [*((block, (block,)) for block in PATH_BLOCKS), ("all", PATH_BLOCKS)]:
+        text = deck.replace("* PATHS\n", split_supplies(wiring, rippled) + "\n")
+        run(text.replace("wrdata paths.txt", f"wrdata paths_{name}.txt"), folder, f"paths_{name}")
+        freq, out, supply = figures.read(folder, f"paths_{name}.txt", "v(out)", "v(vdd)")
+        for point in PATH_POINTS_MHZ:
+            gain = measure.at(freq, out / supply, point * 1e6)
+            values[f"{name}_{point}mhz_db"] = measure.db(abs(gain))
+    return values
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
-        raise SystemExit("usage: python3 -m rebcon.bench " + "|".join([*figures.TRIMMED, "op", "photodiode"]))
+        raise SystemExit("usage: python3 -m rebcon.bench " + "|".join([*figures.TRIMMED, "op", "photodiode", "psr_paths"]))
     if argv[0] == "op":
         return figures.emit("rebcon.bench op", lambda: operating_point(*signoff_inputs()))
     if argv[0] == "photodiode":
         return figures.emit("rebcon.bench photodiode", lambda: photodiode_sweep(*signoff_inputs()))
+    if argv[0] == "psr_paths":
+        return figures.emit("rebcon.bench psr_paths", lambda: supply_paths(*signoff_inputs()))
     return figures.emit(f"rebcon.bench {argv[0]}", lambda: run_trimmed(argv[0], *signoff_inputs()))
 
 

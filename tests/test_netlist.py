@@ -42,3 +42,31 @@ def test_mos_with_missing_terminal_fails():
     broken = netlist.subcircuits(".subckt bad a b\nxm1 a b sg13_lv_nmos w=1u l=1u\n.ends bad\n")
     with pytest.raises(spice.SimulationError):
         netlist.mos_devices(broken, "bad")
+
+
+def split(rippled, text=None):
+    from rebcon.bench import split_supplies
+    return split_supplies(text or (CASES / "split_supplies.sp").read_text(), rippled)
+
+
+def test_each_block_gets_its_own_supply_pin():
+    lines = split(("tia",)).splitlines()
+    assert lines[0].split()[-6:] == ["vdd_bias", "vdd_ccbias", "vdd_ccii", "vdd_rcomp", "vdd_tia", "vdd_driver"]
+    assert "xbias nb vdd_bias vss bias" in lines
+    assert "xtia gate z out nb vdd_tia vss tia" in lines
+    assert any(line.startswith("cwz z vss") for line in lines)
+
+
+def test_only_the_rippled_blocks_sit_on_vdd():
+    placed = split(("tia",)).splitlines()[-1].split()
+    assert placed[:9] == ["xdut", "in", "out", "trim0", "trim1", "trim2", "trim3", "vq", "0"]
+    assert placed[11:17] == ["vq", "vq", "vq", "vq", "vdd", "vq"]
+    assert split(("bias", "tia")).splitlines()[-1].split()[11:17] == ["vdd", "vq", "vq", "vq", "vdd", "vq"]
+
+
+def test_a_block_without_one_supply_pin_fails():
+    text = (CASES / "split_supplies.sp").read_text().replace("xbias nb vdd vss bias", "xbias nb vss vss bias")
+    with pytest.raises(spice.SimulationError):
+        split(("tia",), text)
+    with pytest.raises(spice.SimulationError):
+        split(("tia",), "* no top level\n")
