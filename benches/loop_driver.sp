@@ -4,7 +4,7 @@
 ipd junction 0 dc 0
 
 * every other loop closed
-xdut in out trim0 trim1 trim2 trim3 vdd 0 z z probe sum gl gl pls pls rebcon_core
+xdut in out trim0 trim1 trim2 trim3 vdd 0 z z z probe sum gl gl pls pls rebcon_core
 
 * Tian probe: return side sum, probe side the gate
 vprobe sum probe dc 0 ac {vac}

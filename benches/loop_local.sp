@@ -5,7 +5,7 @@ ipd junction 0 dc 0
 
 * The two loops are opened at once, each with its own probe, and driven one at a time.
 * Each is measured with the other closed through its probe's 0 V source.
-xdut in out trim0 trim1 trim2 trim3 vdd 0 z z sum sum gld probe plsd probes rebcon_core
+xdut in out trim0 trim1 trim2 trim3 vdd 0 z z z sum sum gld probe plsd probes rebcon_core
 
 * mirror loop: return side gld (the drain of mcg), probe side gl (the mirror gates)
 vprobe gld probe dc 0 ac {vac}

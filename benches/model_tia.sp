@@ -8,7 +8,7 @@
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 0.1
-xbias nsink ncx pcas pcore vref ptia pdrv vdd 0 bias
+xbias nsink pcas pcore ptia pdrv vdd 0 bias
 
 * input current
 iin 0 tin dc {iz_dark} ac 1

@@ -1,6 +1,6 @@
 * rebcon bias: constant-gm core and the conveyor's bias lines
 
-.subckt bias nsink ncx pcas pcore vref ptia pdrv vdd vss
+.subckt bias nsink pcas pcore ptia pdrv vdd vss
 
 * beta multiplier, K = 8
 * about 22 uA at tt; the conveyor's X follower is this device scaled by 30
@@ -67,27 +67,6 @@ xmdrvc pdrv ncs md vss sg13_lv_nmos w=20u l=0.5u ng=4
 xmn6 pcas nsink vss vss sg13_lv_nmos w=10u l=2u ng=2
 xmp6 pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
 
-* ncx and vref ladder
-* nct sits a tenth of the way from vdd down to a diode's Vgs: the narrow X cascode needs
-* its gate near vdd at the 1.08 V corners. vref is a fixed fraction of nct.
-* about 10 uA through the ladder
-xra vdd nct vss rppd w=0.5u l=8u b=0
-xrl nct v1 vss rppd w=0.5u l=97u b=0
-* same density as xmn1
-xmd1 v1 v1 vss vss sg13_lv_nmos w=5u l=0.5u ng=1
-xrr1 nct vreft vss rppd w=0.5u l=217u b=0
-xrr2 vreft vss vss rppd w=0.5u l=128u b=0
-
-* line filters
-* Both lines follow vdd at DC by design, so they are filtered near 100 kHz: the X
-* cascode's gate and the servo's reference must not carry supply ripple at 1 MHz.
-* 200 kOhm with 8 pF
-xrn nct ncx vss rppd w=0.5u l=385u b=0
-xc3 ncx vss cap_cmim w=73u l=73u
-* 150 kOhm with 8 pF
-xrv vreft vref vss rppd w=0.5u l=290u b=0
-xc6 vref vss cap_cmim w=73u l=73u
-
 * decoupling, each line to its own rail
 xc1 n1 vss cap_cmim w=20u l=20u
 xc2 nsink vss cap_cmim w=50u l=50u
@@ -99,10 +78,8 @@ xc8 ncs vss cap_cmim w=20u l=20u
 * wire loads, estimated
 * conveyor, TIA and driver bias lines, 300 um each
 cwnsink nsink vss 45f
-cwncx ncx vss 45f
 cwpcas pcas vss 45f
 cwpcore pcore vss 45f
-cwvref vref vss 30f
 cwptia ptia vss 30f
 cwpdrv pdrv vss 30f
 

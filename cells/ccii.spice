@@ -1,58 +1,74 @@
-* rebcon ccii: class-II current conveyor, class-A biased, the signal path of the drawn core
+* rebcon ccii: class-II current conveyor with a folded, ground-referred signal mirror
 
 * Drawn by layout/ccii.py, so its wire loads come from extraction.
-* The mirror loop has two ports, gld (the drain of mcg) and gl (the mirror gates), which the
-* level above joins, so that the loop bench can open it there. The bias lines come from
-* ccbias.
-.subckt ccii x y z zb g gld gl gf nsf pbf pzf pl plsf ncx vdd vss
+* The mirror loop has two ports, gld (the loop's drive side) and gl (the NMOS mirror's
+* gates), which the level above joins, so that the loop bench can open it there. The bias
+* lines come from ccbias.
+.subckt ccii x y z zb g gld gl gf nsf pf rn pl plsf vdd vss
 
 * level shifter
 * Own n-well with the bulk at g, so supply ripple cannot reach g through the body.
-* 0.5 mA at tt, set by the servo for X - Y = vref
-xls vss y g g sg13_lv_pmos w=66u l=0.13u ng=20
-* cascode on its own line pl, sized for the least drain capacitance at g that still
-* leaves it saturated at ss_hot
-xlsc g pl lsm vdd sg13_lv_pmos w=58u l=0.13u ng=5
-* long and wide: low Vdsat for the 1.08 V corners, low noise current into g
-xlss lsm plsf vdd vdd sg13_lv_pmos w=600u l=1u ng=40
+* 0.3 mA at tt, set by the servo for X at vref; wide for its gm, which sets its noise at X
+xls vss y g g sg13_lv_pmos w=200u l=0.13u ng=40
+* long and wide: low noise current into g, and a Vdsat that fits at ss_cold
+xlss lsm plsf vdd vdd sg13_lv_pmos w=800u l=0.6u ng=40
+* Its gate pl and lsm follow vdd, so xlss sees no ripple across it. The cascode is kept
+* small, because its drain junction and Cgd are the capacitance from g to nodes that
+* follow vdd, and g carries X.
+xlsc g pl lsm vdd sg13_lv_pmos w=80u l=0.13u ng=8
 
-* X follower, cascode and sink
-* 1/gm near 75 Ohm at tt in moderate inversion
-xfx dx g x vss sg13_lv_nmos w=450u l=0.5u ng=26
-* n follows vdd, so this device's drain capacitance to ground draws a ripple current that
-* the mirror copies; it is kept narrow and its gate ncx is taken high instead
-xcx n ncx dx vss sg13_lv_nmos w=75u l=0.13u ng=4
-* 26 units of the sink line, 0.65 mA at tt with about 50 mV across the degeneration.
-* Every NMOS finger that mirrors the sink line is 20 um wide, as the line's diode is:
-* at 5 um the same width carries 30% less.
-xsx x nsf sx vss sg13_lv_nmos w=520u l=0.5u ng=26
-xrsx sx vss vss rppd w=26u l=8u b=0
+* X follower and sink
+* The follower's drain is the regulated node m, so it needs no cascode.
+* 1/gm near 80 Ohm at tt
+xfx m g x vss sg13_lv_nmos w=720u l=0.5u ng=36
+* 26 units of the sink line, 0.6 mA at tt over its share of the line's drop
+xsx x nsf sx vss sg13_lv_nmos w=910u l=0.5u ng=26
+xrsx sx vss vss rppd w=26u l=9.5u b=0
 
-* mirror input
-* Its gate is driven by the mirror loop, so its drain needs only a Vdsat, and the room
-* goes into 0.1 V of degeneration, which sets the noise current of the whole mirror.
-xrmx vdd smx vss rppd w=10u l=4.56u b=0
-xmx n gl smx vdd sg13_lv_pmos w=140u l=0.13u ng=10
+* fold source, 28 units of pf
+* Its current less the follower's is what the mirror input carries in the dark.
+xrpf vdd spf vss rppd w=28u l=28u b=0
+xpf m pf spf vdd sg13_lv_pmos w=515.2u l=0.3u ng=28
+
+* mirror input, 10 units
+* 0.3 um, so that its copies match it at drains a few tens of mV apart
+xmi m gl smi vss sg13_lv_nmos w=55u l=0.3u ng=10
+xrmi smi vss vss rppd w=10u l=20u b=0
 
 * mirror loop
-* mcg holds n one Vsg above pbf and drives the gate line through gld, about 20 uA at tt
-xmcg gld pbf n vdd sg13_lv_pmos w=58u l=0.3u ng=5
-xmig gld nsf sig vss sg13_lv_nmos w=20u l=0.5u ng=1
-xrig sig vss vss rppd w=1u l=8u b=0
+* mcg holds m one Vgs below rn. Four units of pf feed gd and one sink unit draws its
+* share through 5.5 kOhm to the gates, so gd sits about 0.15 V above them: mcg needs that
+* room at the cold corners. The MIM shorts the resistor for the loop and its noise.
+* deep weak inversion, for the least Vgs at ss_cold
+xmcg gd rn m vss sg13_lv_nmos w=400u l=0.13u ng=40
+xrcg vdd scg vss rppd w=4u l=28u b=0
+xpcg gd pf scg vdd sg13_lv_pmos w=73.6u l=0.3u ng=4
+xrgd gd gld vss rppd w=1u l=22u b=0
+xcgd gd gld cap_cmim w=58u l=58u
+xir gl nsf sir vss sg13_lv_nmos w=35u l=0.5u ng=1
+xrir sir vss vss rppd w=1u l=9.5u b=0
 
-* copies, kz = 2 and kb = 0.4
-* degeneration scaled with each copy, so all three sources sit at the same drop
-xrmz vdd smz vss rppd w=20u l=4.56u b=0
-xmz dmz gl smz vdd sg13_lv_pmos w=280u l=0.13u ng=20
-xmzc z pzf dmz vdd sg13_lv_pmos w=300u l=0.13u ng=25
-xrmb vdd smb vss rppd w=4u l=4.56u b=0
-xmb dmb gl smb vdd sg13_lv_pmos w=56u l=0.13u ng=4
-xmbc zb pzf dmb vdd sg13_lv_pmos w=60u l=0.13u ng=5
+* Z: twin of the fold source and mcg's source, copy, and sink twin
+* The twin carries 2 (xpf + xpcg), the copy 2 xmi and the sink twin 2 (xsx + xir), so
+* only twice the photocurrent is left in Z. m sits at Z's level, so every pair sees
+* matched drains.
+xrpz vdd spz vss rppd w=64u l=28u b=0
+xpz z pf spz vdd sg13_lv_pmos w=1177.6u l=0.3u ng=64
+xmz z gl smz vss sg13_lv_nmos w=110u l=0.3u ng=20
+xrmz smz vss vss rppd w=20u l=20u b=0
+* at the follower's density, so dz sits at X
+xcz z gf dz vss sg13_lv_nmos w=1495u l=0.5u ng=72
+xsz dz nsf ssz vss sg13_lv_nmos w=1890u l=0.5u ng=54
+xrsz ssz vss vss rppd w=54u l=9.5u b=0
 
-* Z sink and cascode
-xcz z gf dz vss sg13_lv_nmos w=660u l=0.5u ng=33
-* 54 units: twice the X sink and the copied mirror-loop current
-xsz dz nsf ssz vss sg13_lv_nmos w=1080u l=0.5u ng=54
-xrsz ssz vss vss rppd w=54u l=8u b=0
+* ZB: twin at kb = 0.4 plus one unit, copy, and the fold into the string
+* W must sit near 0.5 V for the copy, while the string holds ZB near 50 mV, so the
+* current passes through the common-gate xfb. The spare unit keeps it on with no light.
+xrpb vdd spb vss rppd w=14u l=28u b=0
+xpb w pf spb vdd sg13_lv_pmos w=257.6u l=0.3u ng=14
+xmb w gl smb vss sg13_lv_nmos w=22u l=0.3u ng=4
+xrmb smb vss vss rppd w=4u l=20u b=0
+* own n-well at w, so ZB has no junction to a supply-following well
+xfb zb vss w w sg13_lv_pmos w=80u l=0.13u ng=8
 
 .ends ccii

@@ -2,11 +2,12 @@
 
 * Every local feedback loop has its two sides on ports of rebcon_core: the TIA's and the
 * driver's input gates, the conveyor's mirror loop and its level-shift servo. rebcon
-* closes them all, and the loop benches open one at a time.
-.subckt rebcon_core in out trim0 trim1 trim2 trim3 vdd vss tia_gate z drv_gate drv_sum gld gl plsd pls
-xbias nsink ncx pcas pcore vref ptia pdrv vdd vss bias
-xccb g gf nsf pbf pzf pl plsd pls plsf nsink ncx pcas pcore vref vdd vss ccbias
-xccii in y z zb g gld gl gf nsf pbf pzf pl plsf ncx vdd vss ccii
+* closes them all, and the loop benches open one at a time. The conveyor's Z output (zc)
+* is a port of its own too, so that the operating-point bench can read its dark current.
+.subckt rebcon_core in out trim0 trim1 trim2 trim3 vdd vss tia_gate z zc drv_gate drv_sum gld gl plsd pls
+xbias nsink pcas pcore ptia pdrv vdd vss bias
+xccb g gf nsf pff rn pl plsd pls plsf nsink pcas pcore vdd vss ccbias
+xccii in y zc zb g gld gl gf nsf pff rn pl plsf vdd vss ccii
 xrcomp zb y trim0 trim1 trim2 trim3 vdd vss rcomp
 xtia tia_gate z tia_out ptia vdd vss tia
 xdriver tia_out drv_sum drv_gate out pdrv vdd vss driver
@@ -19,5 +20,5 @@ cwy y vss 15f
 .ends rebcon_core
 
 .subckt rebcon in out trim0 trim1 trim2 trim3 vdd vss
-xcore in out trim0 trim1 trim2 trim3 vdd vss z z sum sum gl gl pls pls rebcon_core
+xcore in out trim0 trim1 trim2 trim3 vdd vss z z z sum sum gl gl pls pls rebcon_core
 .ends rebcon

@@ -6,7 +6,7 @@
 
 * input device
 * 0.95 mA at gm/Id 14, so Vgs sits near 0.5 V
-xm1 out gate vss vss sg13_lv_nmos w=120u l=0.13u ng=24
+xm1 out gate vss vss sg13_lv_nmos w=170u l=0.13u ng=34
 
 * current-source load
 * 19 fingers of the diode's unit for 0.95 mA, long for a high ro

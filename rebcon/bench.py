@@ -93,13 +93,13 @@ def photodiode_sweep(header, netlist_path, folder):
     return values
 
 
-# the conveyor's two cells, by their instance path from the fixture's top level
+# the conveyor's two cells, by their instance path from the operating-point deck's top level
 CONVEYOR = ((("xdut", "xcore", "xccii"), "ccii"), (("xdut", "xcore", "xccb"), "ccbias"))
-STRUCTURE = ("benches/fixture.spice", "cells/rebcon.spice", "cells/ccii.spice", "cells/ccbias.spice")
+STRUCTURE = ("benches/op.sp", "cells/rebcon.spice", "cells/ccii.spice", "cells/ccbias.spice")
 
 
 def operating_point(header, netlist_path, folder):
-    """X, Y and every conveyor device's saturation margin in the dark.
+    """X, Y, the dark current into the TIA and every conveyor device's saturation margin.
 
     The macro runs as the netlist gives it (a drawn cell extracted, with its devices
     renumbered and split), so the margins are not read from its devices. Each MOS of

@@ -143,18 +143,24 @@ def trim_settle(folder, steps=(2e-6, 22e-6), resolution=50e-6):
     return values
 
 
+DARK_PROBE = "i(v.xdut.vdark)"
+
+
 def op(folder):
-    """X, Y and the smallest saturation margin, from op.txt and the replay's margins.txt."""
+    """X, Y, the dark current from the conveyor's Z into the TIA and the smallest
+    saturation margin, from op.txt and the replay's margins.txt."""
     path = Path(folder) / "op.txt"
     _, vectors = table(path)
     x = float(_vector(vectors, "v(in)", path)[0])
     y = float(_vector(vectors, "v(xdut.xcore.y)", path)[0])
+    dark = float(_vector(vectors, DARK_PROBE, path)[0])
     margins_path = Path(folder) / "margins.txt"
     _, found = table(margins_path)
     margins = {name: float(value[0]) for name, value in found.items() if name.startswith("sat_")}
     if not margins:
         raise SimulationError("margins.txt has no saturation margins")
-    values = {"x_v": x, "y_v": y, "level_shift_v": x - y, "sat_margin_v": min(margins.values())}
+    values = {"x_v": x, "y_v": y, "level_shift_v": x - y, "dark_ua": dark * 1e6,
+              "sat_margin_v": min(margins.values())}
     values.update(margins)
     return values
 

@@ -22,9 +22,9 @@ bias start-up from supply ramps of 1 us and 100 us, with the conveyor and its lo
 vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 xpd in junction 0 photodiode
-xbias nsink ncx pcas pcore vref ptia pdrv vdd 0 bias
-xccb g gf nsf pbf pzf pl pls pls plsf nsink ncx pcas pcore vref vdd 0 ccbias
-xccii in y z zb g gl gl gf nsf pbf pzf pl plsf ncx vdd 0 ccii
+xbias nsink pcas pcore ptia pdrv vdd 0 bias
+xccb g gf nsf pff rn pl pls pls plsf nsink pcas pcore vdd 0 ccbias
+xccii in y z zb g gl gl gf nsf pff rn pl plsf vdd 0 ccii
 * stand-in for rcomp
 rstring1 zb y 30
 rstring2 y 0 130
