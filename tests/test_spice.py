@@ -137,15 +137,23 @@ def test_startup_refuses_a_dead_operating_point(tmp_path):
 def test_operating_point_takes_the_smallest_margin_in_either_order(tmp_path, margins):
     names = " ".join(f"sat_d{index}" for index in range(len(margins)))
     values = " ".join(str(value) for value in margins)
-    (tmp_path / "op.txt").write_text(" a v(in) v(xdut.xcore.y)\n 1 0.21 0.04\n")
+    (tmp_path / "op.txt").write_text(" a v(in) v(xdut.xcore.y) i(v.xdut.vdark)\n 1 0.21 0.04 -1.5e-5\n")
     (tmp_path / "margins.txt").write_text(f" a {names}\n 1 {values}\n")
     result = figures.op(tmp_path)
     assert result["sat_margin_v"] == pytest.approx(-0.02)
     assert result["level_shift_v"] == pytest.approx(0.17)
+    assert result["dark_ua"] == pytest.approx(-15)
+
+
+def test_operating_point_without_the_dark_probe_fails(tmp_path):
+    (tmp_path / "op.txt").write_text(" a v(in) v(xdut.xcore.y)\n 1 0.21 0.04\n")
+    (tmp_path / "margins.txt").write_text(" a sat_d0\n 1 0.05\n")
+    with pytest.raises(spice.SimulationError, match="vdark"):
+        figures.op(tmp_path)
 
 
 def test_operating_point_without_margins_fails(tmp_path):
-    (tmp_path / "op.txt").write_text(" a v(in) v(xdut.xcore.y)\n 1 0.21 0.04\n")
+    (tmp_path / "op.txt").write_text(" a v(in) v(xdut.xcore.y) i(v.xdut.vdark)\n 1 0.21 0.04 2e-6\n")
     with pytest.raises(spice.SimulationError):
         figures.op(tmp_path)
     (tmp_path / "margins.txt").write_text(" a v(in)\n 1 0.2\n")
