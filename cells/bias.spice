@@ -34,13 +34,14 @@ xsuc pcas su vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 
 * NMOS cascode lines
 * A core copy into a diode and two resistors: ncb sits about 0.29 V above a Vgs for the
-* core's cascode, and ncs about 0.19 V above it for the sink cascodes, whose drains sit
-* lower (the TIA and driver diodes reach vdd - 0.7 V at the hot corners).
+* core's cascode, and ncs about 0.11 V above it for the sink cascodes, whose drains sit
+* low: the TIA and driver diodes reach vdd - 0.77 V at ss_hot, and a higher ncs left the
+* cascodes in triode there, so the loads' current followed vdd.
 xmp8 ncb pcore vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-* 4.4 kOhm
-xrb1 ncb ncs vss rppd w=1u l=17u b=0
-* 8.8 kOhm
-xrb2 ncs nb vss rppd w=1u l=34u b=0
+* 8 kOhm
+xrb1 ncb ncs vss rppd w=1u l=31u b=0
+* 5.2 kOhm
+xrb2 ncs nb vss rppd w=1u l=20u b=0
 * same density as xmn1
 xmn8 nb nb vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
