@@ -44,11 +44,11 @@ xcpff vdd pff cap_cmim w=110u l=110u
 * small current into a diode at mcg's density on a replica of the TIA's input device. The
 * PMOS pair that feeds it runs in weak inversion, because rn comes within 0.1 V of vdd at
 * ss_cold.
-xrnm rnpd nsink vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xrnm rnpd nsink vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xrnpd rnpd rnpd vdd vdd sg13_lv_pmos w=400u l=1u ng=16
 xrnp rnt rnpd vdd vdd sg13_lv_pmos w=400u l=1u ng=16
-xrnd rnt rnt rnm vss sg13_lv_nmos w=80u l=0.13u ng=8
-xrnt rnm rnm vss vss sg13_lv_nmos w=3.9u l=0.13u ng=1
+xrnd rnt rnt rnm vss sg13_lv_nmos w=160u l=0.13u ng=16
+xrnt rnm rnm vss vss sg13_lv_nmos w=7.8u l=0.13u ng=2
 xrnf rnt rn vss rppd w=0.5u l=100u b=0
 xcrn rn vss cap_cmim w=40u l=40u
 

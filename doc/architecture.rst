@@ -1,126 +1,117 @@
-Conveyor revision
-=================
+Conveyor
+========
 
-The first cut of the conveyor stacked the X sink, the follower, its cascode and a
-diode-connected PMOS mirror with its own cascode between vdd and ground. At 1.08 V that
-left no room: the saturation margin was negative at both hot corners, every current
-source in the signal path ran at a low overdrive (78% of the noise power at ss_hot came
-from the mirror diode, the X sink, the Z copy and the Z sink), and the follower's current
-followed vdd at the slow corners, so the trimmed input resistance drifted. The revision
-takes the mirror's threshold out of the X stack and spends the room on source
-degeneration. This section describes the conveyor as built; the text that was reviewed
-before it was built is in the design review, with what the review found.
+The conveyor holds the photodiode's node X at a fixed voltage and copies the diode's
+current into the TIA. Since its second revision the copied current never passes through
+a PMOS device: the follower's drain current is folded at a regulated node m and taken
+out by an NMOS mirror referred to vss, and the supply side holds only constant PMOS
+sources. Every PMOS source whose current reaches Z has a scaled twin on the same gate
+line, at the same degeneration drop, that takes the same current back out at Z, so its
+drift, noise-free bias error and supply ripple cancel there. This section describes the
+conveyor as built; the text that was reviewed before it was built is summarised in the
+design review, with what the review found and how each finding is covered.
 
 Topology
 --------
 
 ::
 
-   vdd ──Rm── mx ── n ──(xcx, gate ncx)── dx ──(xfx, gate g)── X ── xsx ──Rs── vss
-               │gate gl   │
-               │          └── mcg (gate pbf) ── gld ── Ig sink (nsf) ;  gld joined to gl
-               │
-   vdd ──Rm/2── mz ── dmz ──(mzc, gate pzf)── Z        (kz = 2)
-   vdd ──Rm/0.4─ mb ── dmb ──(mbc, gate pzf)── ZB      (kb = 0.4)
+   vdd ─Rf─ xpf (pf, 28 units) ──────────┬── m ──(xfx, gate g)── X ── xsx ─Rs─ vss
+                                         │       (26 sink units)
+                              xmi (gate gl, 10 units) ─Ri─ vss
+   mirror loop:  vdd ─ xpcg (pf, 4 units) ── gd ──(xmcg, gate rn, source m)
+                 gd ─ 5.5 kOhm ∥ 5 pF ── gl ;  xir (one sink unit) from gl to vss
 
-   vdd ── xlss (gate plsf) ── lsm ── xlsc (gate pl) ── g ── xls (PMOS follower, gate Y) ── vss
+   Z:   vdd ─ xpz (pf, 64 units: twice xpf and xpcg) ── Z
+        Z ── xmz (gl, 20 units: twice xmi) ─Ri/2─ vss
+        Z ── xcz (gate gf) ── xsz (54.25 sink units: twice xsx and xir, plus a quarter) ─ vss
+   ZB:  vdd ─ xpb (pf, 14 units: 0.4 of xpf and xpcg, plus one) ── W
+        W ── xmb (gl, 4 units) ─ vss ;  W ── xfb (common gate, gate vss, well W) ── ZB
+
+   level shifter: vdd ─ xlss (plsf) ── lsm ── xlsc (pl, follows vdd) ── g ── xls (gate Y, well g) ── vss
 
 The conveyor is two cells. ``ccii`` holds the signal path and the mirror loop and is the
-drawn part of the core; ``ccbias`` holds the lines that bias it (the sink line, pb, pz
-and pl, the Z cascode's gate filter) and the level-shift servo with its replica.
+drawn part of the core. ``ccbias`` holds the lines that bias it (the sink line, vref, pf,
+rn and pl, the Z cascode's gate filter) and the level-shift servo with its replica.
 
-- X branch, top to bottom: a rppd degeneration resistor Rm from vdd, the PMOS mirror
-  input mx (gate on gl), the branch node n, the NMOS cascode xcx (gate ncx, referred to
-  vss), the NMOS follower xfx (gate g), X, the NMOS sink xsx on the sink line nsf and a
-  rppd degeneration resistor Rs to vss.
-- Mirror loop: a PMOS common-gate device mcg has its source on n, its gate on the
-  filtered line pbf and its drain on gld, where a degenerated NMOS sink draws Ig (about
-  20 uA at tt). If n rises, mcg conducts more, gl rises and mx conducts less, so n is held
-  at pbf + Vsg(mcg). The loop's dominant pole is the gate line gl, its second pole the
-  low-impedance node n. gld and gl are separate ports of ``ccii``, joined at the top
-  level, so the loop bench opens the loop there.
-- Copies: mz (twice mx) and mb (0.4 times mx) share gl, each with its degeneration
-  resistor scaled from Rm. Their PMOS cascodes take the line pzf, which was meant to put
-  their drains near n, so that the three mirror devices see the same Vds. As built it puts
-  them 0.17 V below n at tt and does not follow n over the corners, so mz copies 2.17
-  times mx and the conveyor sends 31 to 213 uA of dark current into the TIA (Design
-  failures, Behavioural model).
-- Z sink: 54 units of the sink line's unit (twice the X sink and the copied Ig), under
-  the cascode xcz whose filtered gate follows g, so its drain sits near X.
-- Level shifter: a PMOS follower from Y to g in its own n-well, fed by a long PMOS source
-  xlss with a cascode xlsc. The servo sets xlss's current from a replica so that
-  X - Y equals vref; the replica's Y is a fixed 14% of vref, the dark level of Y.
-- Bias lines. The sink line is a core-current copy into a degenerated diode at the sinks'
-  density, so every sink carries a fixed multiple of the core current with the same rppd
-  drop; it is filtered at 0.3 MHz. pb is a dense PMOS diode below a short rppd, whose
-  extra overdrive over mcg's puts n below vdd by about mx's Vdsat. pz does the same for
-  the copies' cascodes, with a rppd load, because pz sits near 0.1 V at ss_hot. pl sets
-  lsm for the level shifter's cascode. pb and pz are filtered at 0.3 MHz, because their
-  noise moves n and the copies' drains.
+Currents, with If the follower's current, Isx the X sink's, IF the fold source's, Icg the
+loop source's, Ir the sink unit under the gates and Ipd the photocurrent drawn out of X:
 
-Budgets and what was measured
------------------------------
+- At X, If = Isx + Ipd.
+- At m, xmi carries IF + Icg - Ir - If. In the dark that is about 0.2 mA at tt; it falls
+  by Ipd, so it must stay above the largest photocurrent.
+- At Z, the twin delivers 2 (IF + Icg), the copy takes 2 (IF + Icg - Ir - If) and the
+  sink twin 2 (Isx + Ir), so 2 Ipd flows into the TIA and, but for the pairs' errors,
+  nothing in the dark.
+- At W, the twin delivers 0.4 (IF + Icg) + one unit and the copy takes 0.4 times xmi's
+  current, so the fold xfb passes 0.4 (If + Ir) plus a unit into the string. That is the
+  ZB current of the first revision, and it rises with light, so the Rcomp feedback keeps
+  its sign. The fold is needed because W must sit near 0.5 V for the copy while the
+  string holds ZB near 50 mV.
 
-Each budget is checked at the corner named, at the trimmed code. The measured column
-comes from ``signoff run signoff/rebcon.toml`` on 2026-12-24, with ccii and rcomp as
-extracted and the other cells as schematics, unless it names another run.
+The pairs' errors set the dark current. Each pair takes its ratio from rppd drops, and m
+is held at Z's level, so the twin and xpf, and the copy and xmi, see matched drains.
 
-.. list-table::
-   :header-rows: 1
+Bias lines
+----------
 
-   * - item
-     - budget
-     - measured
-   * - saturation margin, every conveyor device
-     - at least 50 mV at every corner
-     - at least 6.7 mV (ss_cold) and 8.0 mV (ss_hot), 20 to 30 mV at the other corners
-       (``op`` bench); the 50 mV target is not reached at the 1.08 V corners
-   * - X level
-     - 0.25 to 0.34 V over the corners
-     - 0.226 (ss_cold) to 0.300 V (ff_hot), ``op`` bench
-   * - mirror loop phase margin
-     - 60 degrees at the worst corner
-     - 72.2 degrees at ss_hot, unity gain at 356 to 542 MHz (``loop_local`` bench)
-   * - level-shift servo phase margin
-     - 60 degrees
-     - 81.7 degrees at ss_cold (``loop_local`` bench)
-   * - input loop (Rcomp) phase margin
-     - 58 degrees on the schematic at the worst code and corner
-     - 59.2 degrees at the trimmed code (ss_cold, 20 samples); 48.9 degrees at code 15 at
-       ff_cold in the recorded 16-code sweep (schematic), so the worst code misses it
-   * - supply to X at 100 MHz
-     - at most -53 dB
-     - -28.9 (ss_hot) to -34.6 dB (``psr.x_gain_db``), not met
-   * - supply rejection, 1 to 100 MHz
-     - -26 dB
-     - -3.1 to +2.0 dB, not met; see Design failures
-   * - noise at 50 MHz
-     - 17 pA/rtHz at ff_hot
-     - 23.5 pA/rtHz at ff_hot, 20.1 at tt (``noise`` bench); breakdown by device in the
-       recorded noise contributions at ff_hot
-   * - power at tt
-     - at most 7 mW
-     - 5.94 mW (``power`` bench)
-   * - trim range
-     - process spread and 3 sigma of mismatch, two codes spare at each end, Re(Zin)
-       positive at every code
-     - taps from 94 to 182 Ohm in 5.9 Ohm steps; over 200 samples (schematic) the codes
-       span 6 to 10 at tt and 8 to 13 at ss_cold; Re(Zin) positive at every code and
-       corner, 5.7 Ohm at the lowest (code 15, ff_hot); the input loop's margin over those samples
-       falls to 54.5 degrees at ss_cold, which the locked row does not judge (it runs the
-       nominal die)
-
-The tester's target moved from 30 to 25 Ohm. The chord at 27 C and 1.2 V reads about
-2 Ohm below the 10 MHz value at tt, and the slow cold corner still drifts about 10 Ohm
-above it, so 25 Ohm centres the trimmed spread in the 20 to 40 Ohm window.
+- Sink line (nsf). A cascoded core copy into one sink unit, a degenerated NMOS diode at
+  the sinks' density, filtered at 0.3 MHz. The X sink, the Z sink twin, the unit under
+  the gates and the replica's sink are whole numbers of it.
+- vref. X is held at vref by the level-shift servo. vref mixes the sink line's diode
+  voltage with a core copy's rppd drop, so it rises with temperature about as the X
+  sink's degeneration drop does, and stays low at the cold corners, where the level
+  shifter's source has the least room. Nothing in it follows vdd.
+- pf. One PMOS unit over its rppd drop, fed by a core copy and filtered to vdd through
+  18 pF, so that the sources' gate capacitance to their drains does not hold it back
+  from vdd. Every PMOS source of the conveyor is a whole number of this unit.
+- rn. A small current into a diode at mcg's density stacked on a replica of the TIA's
+  input device, so m = rn - Vgs(mcg) sits at Z's level. The PMOS pair that feeds it runs
+  in weak inversion, because rn comes within 0.1 V of vdd at ss_cold.
+- pl. A PMOS diode at the level shifter cascode's density below an rppd drop, decoupled
+  to vdd, so lsm follows vdd and xlss sees no ripple across it.
+- Replica and servo. A 1/20 copy of the level shifter and a 1/13 copy of the follower and
+  X sink, with its Y at 14% of the sink line's diode voltage; a PMOS-pair amplifier sets
+  the level shifter's gate line so that the replica's X equals vref.
 
 Local loops
 -----------
 
-Two local loops are closed inside the conveyor: the mirror loop (mx, mcg) and the
+Two local loops are closed inside the conveyor: the mirror loop (xmi, xmcg) and the
 level-shift servo on its replica. Each is opened by Tian's method at a port between
 cells (gld to gl of ``ccii``, plsd to pls of ``ccbias``), with the whole macro around it,
-and the worse margin is the figure of the local_loop_phase_margin row. The TIA and the
-driver loops are opened the same way, at their input gates. The top level,
-``rebcon_core``, carries both sides of every loop on its ports, and ``rebcon`` closes
-them, so the loop benches and the macro share one wiring.
+and the worse margin is the figure of the local_loop_phase_margin row. The mirror loop's
+dominant pole is the gate line gl, its second the fold node m through mcg's 1/gm; the
+5 pF across the 5.5 kOhm between gd and gl keeps that resistor out of the loop. The TIA
+and the driver loops are opened the same way, at their input gates. The top level,
+``rebcon_core``, carries both sides of every loop on its ports, and the conveyor's Z
+output on a port of its own (zc) for the dark-current probe; ``rebcon`` closes them all.
+
+Budgets and what was measured
+-----------------------------
+
+The budget of the second revision is referred to the photodiode at the macro's
+3.0 kOhm: 17 uA/V of supply-driven current from 1 to 100 MHz, about 50 mV/V at the
+output and 6 dB under the specification's row. X may carry at most -60 dB at 100 MHz
+(its ripple reaches the TIA through the photodiode's 10 pF), the conveyor's currents into
+Z at most 3.7 uA/V referred to X, and the TIA and the driver at most -40 dB each on
+their own supply pins. Noise is budgeted at ff_hot at 17 pA/rtHz. The measured column
+below is filled from the sign-off run named in the README's results.
+
+MEASURED_TABLE
+
+The tester's target moved from 25 to 22 Ohm. The chord at 27 C and 1.2 V reads 4 to
+5 Ohm below the 10 MHz value at tt, and the slow cold corner drifts about 13 Ohm above
+it, so 22 Ohm centres the trimmed spread in the 20 to 40 Ohm window.
+
+History
+-------
+
+The first cut stacked the X sink, the follower, its cascode and a diode-connected PMOS
+mirror at 1.08 V and had no room. The first revision took the mirror's threshold out of
+the stack with a low-voltage PMOS mirror held by a flipped-follower loop, and spent the
+room on degeneration. It met every row but supply rejection and noise: the mirror's gate
+line, its branch node and its copies' drains all followed vdd, so the output depended on
+large unlike currents cancelling (-0.5 dB at tt, +2.0 dB at ss_hot), and its 0.13 um
+copies gave 31 to 213 uA of dark current. Design failures keeps the attempts of both
+revisions.

@@ -211,3 +211,135 @@ revision's plan) is listed after them with the test or run that covers each.
      - the range was resized to 94 to 182 Ohm after the revision; the top code at ff_hot
        is in the recorded sweep
      - ``make codes`` (lowest Re(Zin) at every corner)
+
+Review of the second revision
+-----------------------------
+
+The second revision replaces the PMOS signal mirror by a folded, ground-referred one: a
+constant PMOS fold source feeds the follower's drain m, the follower's current is taken
+out of m by a regulated NMOS mirror, and every PMOS source whose current reaches Z has a
+scaled twin on the same gate line that takes the same current back out at Z. Its text,
+with the budgets, was given with the specification alone to one reviewer with no part in
+it, before the revision was built. The reviewer worked by hand calculation, without a
+simulator. Its findings are V8 to V16. The plan's own review of the direction (R15 to
+R19) follows them, each with the test or run that covers it.
+
+The revision was built from that text with these differences, which were not reviewed
+again: m is held at Z's level by a replica of the TIA's input device (the rn line) rather
+than at a fixed 0.5 V; the mirror loop's drive node gd sits about 0.15 V above the mirror
+gates through 5.5 kOhm with a MIM across it, which one sink unit's current sets; the
+loop's own source is four units of the pf line; the level shifter keeps a small cascode
+on a vdd-referred line; vref is made from the sink line and a core copy's rppd drop; and
+the Z sink twin carries a quarter unit more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V8
+     - The signal and the ZB current pass through the NMOS mirror loop, whose crossover is
+       at most 1/(2 pi Ri C_gn): 133 MHz for 800 Ohm and 1.5 pF, so the bandwidth falls to
+       about 110 MHz and the Rcomp path loses 37 to 43 degrees at 100 MHz.
+     - blocks bandwidth and rcomp_phase_margin
+     - The mirror devices are 0.3 um long with 0.1 to 0.2 V of degeneration and no
+       capacitor on their gates. The loop crosses at 105 to 160 MHz with 65 to 74 degrees,
+       the bandwidth is 142 to 185 MHz and the Rcomp loop's margin 66 to 78 degrees on the
+       schematic. The 1 GHz mirror was not reached, so the twins cancel poorly near
+       100 MHz (V13).
+     - ``bandwidth``; ``rcomp_phase_margin``; ``local_loop_phase_margin`` (``loop_local``)
+   * - V9
+     - The loop's PMOS source on the pf line, with its 0.3 V drop, sits in triode at
+       every corner, so its current follows vdd uncancelled.
+     - blocks supply rejection
+     - The unit's drop was cut to about 0.2 V at tt and the mirror gates sit lower, so the
+       source is saturated at every corner. It stays a pf unit, because its twin at Z must
+       match it. Its margin at ff_hot is about 10 mV.
+     - ``saturation_margin`` (the op bench replays xpcg); ``dark_current``
+   * - V10
+     - With an NMOS threshold of 0.35 to 0.45 V, g would sit at 0.73 to 0.87 V and leave
+       the level shifter's source no room at 1.08 V.
+     - blocks the input rows and start-up
+     - The simulated follower Vgs is 0.25 to 0.36 V, so g sits at 0.46 to 0.60 V. X is
+       held at 0.21 to 0.27 V, the level shifter's source is a long device under a small
+       cascode whose gate follows vdd, and every device of that branch is saturated.
+     - ``saturation_margin``; ``x_level``; ``startup``
+   * - V11
+     - X moves up while the text keeps the servo's reference; either the X sink loses
+       its room or the level shifter's current doubles.
+     - medium: headroom or power
+     - vref was rebuilt from the sink line's diode voltage and a core copy's rppd drop, so
+       X follows the sink's need over temperature; the level shifter was widened to 200 um
+       for 0.3 mA at tt.
+     - ``x_level``; ``power``
+   * - V12
+     - The Z twin and the ZB twin have too little room at ss_cold, and the ZB copy was
+       drawn without degeneration.
+     - medium: dark current and the Rcomp current
+     - m and Z sit at the TIA input level (0.42 to 0.53 V), the pf drop is about 0.2 V,
+       and the ZB copy has its own rppd at the mirror's drop.
+     - ``saturation_margin``; ``dark_current``
+   * - V13
+     - The mirror's phase at 100 MHz leaves 20 to 60% of the twinned current, the fold
+       source's capacitance injects into m, the level shifter's source into g, and ZB
+       ripple reaches X through Y with a weight of 0.71: the sum misses -20 dB.
+     - blocks supply rejection
+     - Not fixed. Supply rejection is -5.8 to -11.9 dB on the schematic. The supply paths
+       are recorded block by block; the analysis is in Design failures.
+     - ``supply_rejection`` (pending); ``psr.x_gain_db``; ``make psr-paths``
+   * - V14
+     - Three pairs at 1% each give a sigma of 23 uA of dark current, about 49 uA at the
+       worst of 20 seeds.
+     - medium: dark current and output swing
+     - The pairs take their ratios from rppd drops, and m sits at Z's level so the drains
+       match. Over 20 samples the dark current spans -13.6 to +11.9 uA on the schematic.
+     - ``dark_current`` (own row, 20 samples at every corner)
+   * - V15
+     - The noise budget leaves out the loop's source and underrates the fold source and
+       the Z side: 17.4 pA against 17.
+     - low
+     - Measured, not met at the hot corners: 20.0 at ss_hot and 21.8 pA/rtHz at ff_hot on
+       the schematic. The contributions are recorded by device.
+     - ``noise`` (pending); ``make noise-contrib``
+   * - V16
+     - The branch currents add up to 7.1 mW before the loop's current and the generators.
+     - medium: power
+     - The loop's current is four pf units (about 0.1 mA at tt); the macro draws 6.9 mW at
+       tt on the schematic.
+     - ``power``
+   * - R15
+     - The budget mixed references and let X alone spend the limit.
+     - blocks supply rejection
+     - Every line of the budget is referred to the photodiode at 3.0 kOhm, with X at most
+       -60 dB at 100 MHz.
+     - ``psr.x_gain_db``; ``make psr-paths``; ``supply_rejection`` (pending)
+   * - R16
+     - The TIA's and driver's own supply paths were left out of the budget.
+     - blocks supply rejection
+     - The sink cascodes of their loads were in triode at ss_hot; their line was lowered.
+       Their own paths now read -34 to -41 dB at 1 MHz and -26 to -31 dB at 100 MHz, short
+       of the -40 dB line.
+     - ``make psr-paths``
+   * - R17
+     - A diode-connected NMOS mirror input puts X at 0.85 V or more at ss_cold.
+     - blocks the saturation budget
+     - The mirror input is regulated by the loop (mcg), its drain m at Z's level; X sits
+       at 0.21 to 0.27 V.
+     - ``saturation_margin``; the op bench's device table
+   * - R18
+     - Twins do not cancel where their drains sit apart, which also sets the dark current.
+     - blocks supply rejection and the dark current
+     - m is held at Z's level by a replica of the TIA's input device, so each pair sees
+       matched drains.
+     - ``dark_current``; ``supply_rejection`` (pending)
+   * - R19
+     - A lower X current with more Rcomp gain breaks the trim range, the input loop and
+       the string's noise.
+     - blocks input resistance and noise
+     - The follower keeps about 0.6 mA at tt (1/gm near 80 Ohm); the tester's codes fall
+       at 4 to 11 over the corners.
+     - ``make codes``; ``rcomp_phase_margin``; ``noise``

@@ -19,28 +19,37 @@ RAIL = 2.0
 WIRE = 0.3
 JUMPER = 0.5
 SPACE = 0.4
+SLIDE = 0.6
 BAR_TAP = 6.0
 
 # columns
 OVERHANG = 1.1
 GAP = 0.45
 TIE = 1.0
-ISLAND_GAP = 2.5
+# The kit's deck wants 3.2 um of p-well between wells on different nets (NBL.c), which this
+# gap leaves between the islands.
+ISLAND_GAP = 4.0
 MAX_PART = 24.0
 TIE_EVERY = 5
+RPPD_MIN = 0.5
+MIN_FINGER = 0.15
 
-# mirror and sink groups, each transistor with its own source resistor
-MIRRORS = {"xmx": "xrmx", "xmz": "xrmz", "xmb": "xrmb"}
-SINKS = {"xsx": "xrsx", "xsz": "xrsz"}
+# matched groups, each transistor with its own source resistor
+SOURCES = {"xpf": "xrpf", "xpcg": "xrcg", "xpz": "xrpz", "xpb": "xrpb"}
+MIRRORS = {"xmi": "xrmi", "xmz": "xrmz", "xmb": "xrmb"}
+SINKS = {"xsx": "xrsx", "xsz": "xrsz", "xir": "xrir"}
 
 # tracks of each channel, bottom to top
 # A channel lists the nets of the row below it first, then the nets both rows share, then those of
 # the row above, so drops from the two sides can only cross where they carry a shared net.
-MIRROR_TRACKS = ["smx", "smz", "smb", "plsf", "gl"]
-COPY_TRACKS = ["n", "dmz", "dmb", "lsm", "vdd", "pzf", "pbf", "pl"]
-OUTPUT_TRACKS = ["zb", "gld", "z", "g", "gf", "n", "ncx", "dx", "y"]
-FOLLOWER_TRACKS = ["dx", "vss", "dz", "x", "nsf", "gld"]
-SINK_TRACKS = ["sx", "ssz", "sig"]
+SOURCE_TRACKS = ["spf", "scg", "spz", "spb", "g", "plsf", "pl", "pf"]
+DRAIN_TRACKS = ["lsm", "m", "gd", "z", "w", "g", "vss", "y", "gf", "rn"]
+# The follower row's outputs and the NMOS row's drains meet on separate tracks joined by
+# jumpers, because the sinks' single-finger drains leave no room to step around a drop.
+OUTPUT_TRACKS = ["zb", "vss", "gld", "m", "x", "dz"]
+COPY_TRACKS = ["m", "x", "dz", "z", "w", "gl", "nsf"]
+MIRROR_TRACKS = ["smi", "smz", "smb"]
+SINK_TRACKS = ["sx", "ssz", "sir"]
 
 ports, instances = read_subckt(NETLIST, "ccii")
 drawing = Drawing("ccii")
@@ -81,38 +90,64 @@ def bulk(name):
     return instances[name][0][3]
 
 
-def units(names):
-    """Equal unit width for a matched group, and each device's count of units."""
-    widths = {name: round(transistor(name)[0] * 100) for name in names}
-    unit = math.gcd(*widths.values())
-    if sum(width // unit % 2 for width in widths.values()) > 1:
-        unit //= 2
-    counts = {name: width // unit for name, width in widths.items()}
-    if sum(counts.values()) > 100 or any(width % unit for width in widths.values()):
-        raise RuntimeError(f"no reasonable unit for {names}: {widths}")
-    return unit / 100, counts
+def fingers_of(name):
+    return int(instances[name][2].get("ng", "1"))
 
 
-def unit_resistors(group, counts):
-    """Each transistor's source resistor split into as many units as the transistor, as (w, l)."""
-    sizes = {}
+def finger(name):
+    """A transistor's finger width in um, as the schematic gives it (w over ng)."""
+    return transistor(name)[0] / fingers_of(name)
+
+
+def split_resistor(name, device, width):
+    """The share of a device's source resistor that a piece of the given width carries, as (w, l).
+
+    A share under the kit's narrowest rppd is drawn at that width. It keeps the unit's length,
+    because LVS merges parallel resistors only at one length.
+    """
+    res_width, res_length, _ = resistor(name)
+    share = res_width * width / transistor(device)[0]
+    return max(snap(share), RPPD_MIN), res_length
+
+
+def units(group):
+    """Unit counts of a matched group, and its pieces as {item: (device, width, fingers, resistor w, l)}.
+
+    Every device is drawn as whole units at the group's narrowest finger. A device that the
+    netlist sizes off the grid of units gets one narrower piece for the rest (item "DEVICE/rest"),
+    which goes to the middle of the row.
+    """
+    names = list(group)
+    per_unit = math.gcd(*(fingers_of(name) for name in names))
+    if per_unit % 2 == 0 and sum(fingers_of(name) // per_unit % 2 for name in names) > 1:
+        per_unit //= 2
+    unit = min(finger(name) for name in names) * per_unit
+    counts = {}
+    pieces = {}
     for name, res in group.items():
-        width, length, _ = resistor(res)
-        unit = snap(width / counts[name])
-        if abs(unit * counts[name] - width) > 0.005 * width:
-            raise RuntimeError(f"{res} does not split into {counts[name]} units on the 5 nm grid")
-        sizes[name] = (unit, length)
-    return sizes
+        width = transistor(name)[0]
+        counts[name] = int(width / unit + 1e-6)
+        pieces[name] = (name, unit, per_unit, *split_resistor(res, name, unit))
+        # The rest is drawn even where LVS would pass without it, because it is a deliberate trim
+        # of the current (a quarter unit on the Z sink twin).
+        rest = round((width - counts[name] * unit) / per_unit, 2) * per_unit
+        if rest > 0.005:
+            if rest / per_unit < MIN_FINGER:
+                raise RuntimeError(f"{name} leaves {rest:g} um over {counts[name]} units, too narrow to draw")
+            pieces[f"{name}/rest"] = (name, rest, per_unit, *split_resistor(res, name, rest))
+    if sum(counts.values()) > 120:
+        raise RuntimeError(f"no reasonable unit for {names}: {counts}")
+    return counts, pieces
 
 
-def centroid(counts):
+def centroid(counts, rests=()):
     """Symmetric row of unit names, outer to inner and back, so every group shares one centre."""
     keyed = []
     for order, (name, count) in enumerate(counts.items()):
         keyed += [((index + 0.5) / (count // 2), order, name) for index in range(count // 2)]
     half = [name for _, _, name in sorted(keyed)]
     middle = [name for name, count in counts.items() if count % 2]
-    return half, middle
+    return half, middle + list(rests)
 
 
 def with_ties(half, middle):
@@ -126,23 +161,6 @@ def with_ties(half, middle):
     return side + middle + side[::-1]
 
 
-def finger(name):
-    """A transistor's finger width in um, as the schematic gives it (w over ng)."""
-    nets, model, params = instances[name]
-    return size_um(params["w"]) / int(params.get("ng", "1"))
-
-
-def group_fingers(names, unit):
-    """Fingers of one unit of a matched group, at the group's one finger width."""
-    widths = {round(finger(name), 3) for name in names}
-    if len(widths) != 1:
-        raise RuntimeError(f"the matched group {names} has fingers of {sorted(widths)} um")
-    count = unit / widths.pop()
-    if abs(count - round(count)) > 1e-6:
-        raise RuntimeError(f"a {unit} um unit of {names} is no whole number of fingers")
-    return round(count)
-
-
 def parts(name):
     """Split a wide device into parts of at most MAX_PART um, as (part width, fingers each).
 
@@ -150,7 +168,7 @@ def parts(name):
     simulated one in its narrow-width effect and junctions.
     """
     width, length, _ = transistor(name)
-    total = int(instances[name][2].get("ng", "1"))
+    total = fingers_of(name)
     left, _, right, _ = drawing.extent(kind(name), "Activ", w=um(width), l=um(length), ng=str(total))
     count = min(total, max(1, math.ceil((right - left) / MAX_PART)))
     split = [total // count + (1 if index < total % count else 0) for index in range(count)]
@@ -211,18 +229,27 @@ def drop(x, y, net, channel, beyond=None):
 
 
 def hook(bar, net, channel, beyond=None):
-    """Drops from a source or drain bar, one every BAR_TAP um, each moved off other nets' wires."""
+    """Drops from a source or drain bar, one every BAR_TAP um, each moved off other nets' wires.
+
+    A bar narrower than a wire may be lengthened by up to SLIDE either way, to line its drop
+    up with one of the same net.
+    """
     x1, y1, x2, y2 = bar
     y = (y1 + y2) / 2
     track = channel.y[net]
     end = track if beyond is None else beyond
     count = max(1, round((x2 - x1) / BAR_TAP))
+    low, high = x1 + WIRE / 2, x2 - WIRE / 2
+    if high < low:
+        low, high = snap((x1 + x2) / 2 - SLIDE), snap((x1 + x2) / 2 + SLIDE)
     for index in range(count):
-        ideal = x1 + (x2 - x1) * (index + 0.5) / count
-        low, high = x1 + WIRE / 2, x2 - WIRE / 2
-        candidates = [snap(ideal)] if high < low else [snap(ideal + step * 0.1 * sign) for step in range(60) for sign in (1, -1)]
+        ideal = snap(x1 + (x2 - x1) * (index + 0.5) / count)
+        candidates = [snap(ideal + step * 0.05 * sign) for step in range(120) for sign in (1, -1)]
+        candidates += [run[1] for run in runs if run[0] == "Metal1" and run[5] == net]
         for x in candidates:
-            if (high < low or low <= x <= high) and clear("Metal1", x, y, end, WIRE, net):
+            if low <= x <= high and clear("Metal1", x, y, end, WIRE, net):
+                if not x1 + WIRE / 2 <= x <= x2 - WIRE / 2:
+                    drawing.box("Metal1", min(x1, x - WIRE / 2), y1, max(x2, x + WIRE / 2), y2)
                 drop(x, y, net, channel, beyond)
                 break
         else:
@@ -251,10 +278,15 @@ def strap(device):
     drawing.box("Metal1", x, device.high[1], device.high[0] + WIRE, device.high[3])
 
 
-def rppd(centre, bottom, width, length, shorted=False):
-    """A resistor body from y = bottom, returning the centres of its lower and upper heads."""
+def rppd(centre, bottom, width, length, shorted=None):
+    """A resistor body from y = bottom, returning the centres of its lower and upper heads.
+
+    shorted names the net of a dummy, whose heads are joined over the body.
+    """
     x = snap(centre - width / 2)
     drawing.place("rppd", x, bottom, w=um(width), l=um(length), b="0")
+    # The body is booked as a Metal1 run, so that no other drop passes over its heads.
+    runs.append(("Metal1", x + width / 2, bottom + 0.5, bottom + length - 0.5, width, shorted or "rppd"))
     if shorted:
         drawing.box("Metal1", x + 0.02, bottom - 0.43, x + width - 0.02, bottom + length + 0.43)
     return bottom - 0.28, bottom + length + 0.28
@@ -288,36 +320,40 @@ def row_height(sizes):
 
 
 # unit groups
-mirror_unit, mirror_counts = units(list(MIRRORS))
-sink_unit, sink_counts = units(list(SINKS))
-mirror_fingers = group_fingers(list(MIRRORS), mirror_unit)
-sink_fingers = group_fingers(list(SINKS), sink_unit)
-mirror_length = transistor("xmx")[1]
-sink_length = transistor("xsx")[1]
-if any(transistor(name)[1] != mirror_length for name in MIRRORS) or any(transistor(name)[1] != sink_length for name in SINKS):
-    raise RuntimeError("every device of a matched group must have the same length")
-mirror_resistor = unit_resistors(MIRRORS, mirror_counts)
-sink_resistor = unit_resistors(SINKS, sink_counts)
+source_counts, source_pieces = units(SOURCES)
+mirror_counts, mirror_pieces = units(MIRRORS)
+sink_counts, sink_pieces = units(SINKS)
+for group in (SOURCES, MIRRORS, SINKS):
+    if len({transistor(name)[1] for name in group}) != 1:
+        raise RuntimeError(f"every device of {list(group)} must have the same length")
 
 # single devices, split into parts
-level_source = parts("xlss")
-cascode_parts = {name: parts(name) for name in ("xmzc", "xmbc", "xmcg", "xlsc")}
-follower_parts = {name: parts(name) for name in ("xcz", "xcx", "xfx", "xls")}
-mig_width, mig_length, _ = transistor("xmig")
-mig_fingers = int(instances["xmig"][2].get("ng", "1"))
+single = {name: parts(name) for name in ("xlss", "xlsc", "xls", "xfb", "xmcg", "xfx", "xcz")}
 
-mirror_height = snap(max(mirror_unit / mirror_fingers, row_height(level_source)))
-cascode_height = snap(row_height([size for sizes in cascode_parts.values() for size in sizes]))
-follower_height = snap(row_height([size for sizes in follower_parts.values() for size in sizes]))
-sink_height = snap(max(sink_unit / sink_fingers, mig_width / mig_fingers))
-mirror_res_length = max(length for _, length in mirror_resistor.values())
-sink_res_length = max([length for _, length in sink_resistor.values()] + [resistor("xrig")[1]])
+
+def band_height(names, *groups):
+    fingers = [width / count for name in names for width, count in single[name]]
+    fingers += [piece[1] / piece[2] for pieces in groups for piece in pieces.values()]
+    return snap(max(fingers))
+
+
+def res_length(*groups):
+    return max(piece[4] for pieces in groups for piece in pieces.values())
+
+
+source_height = band_height(["xlss", "xlsc"], source_pieces)
+middle_height = band_height(["xls", "xfb", "xmcg", "xfx", "xcz"])
+mirror_height = band_height([], mirror_pieces)
+sink_height = band_height([], sink_pieces)
+source_res_length = res_length(source_pieces)
+mirror_res_length = res_length(mirror_pieces)
+sink_res_length = res_length(sink_pieces)
 
 
 # vertical stack, bottom to top
-# vdd runs along the bottom and vss along the top, so the current climbs through the mirror, the
-# cascodes, the followers and the sinks in turn. Every row has its gates and lower bars on the
-# channel below it and its upper bars on the channel above.
+# vdd runs along the bottom and vss along the top. The PMOS sources sit over their resistors, the
+# level shifter, follower, cascodes and common-gate fold in the middle, and the NMOS mirror and
+# sinks under theirs. The mirror's units are short, so its resistors start inside the row.
 def row_bottom(channel):
     return snap(channel.top + 1.7)
 
@@ -327,190 +363,186 @@ def row_top(y, height):
 
 
 vdd_rail = Channel(["vdd"], 0.0, RAIL)
-mirror_res_y = snap(vdd_rail.top + 1.0)
-mirror_tracks = Channel(MIRROR_TRACKS, mirror_res_y + mirror_res_length + 0.8)
-mirror_y = row_bottom(mirror_tracks)
-copy_tracks = Channel(COPY_TRACKS, row_top(mirror_y, mirror_height))
-cascode_y = row_bottom(copy_tracks)
-output_tracks = Channel(OUTPUT_TRACKS, row_top(cascode_y, cascode_height))
-follower_y = row_bottom(output_tracks)
-follower_tracks = Channel(FOLLOWER_TRACKS, row_top(follower_y, follower_height))
-sink_y = row_bottom(follower_tracks)
+source_res_y = snap(vdd_rail.top + 1.0)
+source_tracks = Channel(SOURCE_TRACKS, source_res_y + source_res_length + 0.8)
+source_y = row_bottom(source_tracks)
+drain_tracks = Channel(DRAIN_TRACKS, row_top(source_y, source_height))
+middle_y = row_bottom(drain_tracks)
+output_bottom = row_top(middle_y, middle_height)
+output_tracks = Channel(OUTPUT_TRACKS, output_bottom)
+copy_tracks = Channel(COPY_TRACKS, output_tracks.top)
+sink_y = row_bottom(copy_tracks)
+mirror_tracks = Channel(MIRROR_TRACKS, row_top(sink_y, mirror_height))
+mirror_res_y = snap(mirror_tracks.top + 1.0)
 sink_tracks = Channel(SINK_TRACKS, row_top(sink_y, sink_height))
 sink_res_y = snap(sink_tracks.top + 1.0)
-vss_rail = Channel(["vss"], sink_res_y + sink_res_length + 0.8, RAIL)
-channels = [vdd_rail, mirror_tracks, copy_tracks, output_tracks, follower_tracks, sink_tracks, vss_rail]
+vss_rail = Channel(["vss"], max(mirror_res_y + mirror_res_length, sink_res_y + sink_res_length) + 0.8, RAIL)
+channels = [vdd_rail, vss_rail, source_tracks, drain_tracks, output_tracks, copy_tracks, mirror_tracks, sink_tracks]
 
 
-def centroid_row(row, kind_, size, height, counts, tie, resistors, res_y, groups, tracks, source_side):
+def centroid_row(row, kind_, height, counts, pieces, tie, res_y, groups, tracks, source_side):
     """Common-centroid units with their ties and dummies, each unit over or under its rppd.
 
-    tie is (y, net, rail, well) for the tie drops and res_y the resistors' bottom edge;
-    tracks is (gate, drain, source) channels; source_side names the bar ("low" or "high")
-    that faces the resistor.
-    Returns the x of every tie.
+    tie is (y, net, rail, well) for the tie drops and res_y the resistors' bottom edge. tracks
+    is (gate, drain, source) channels, and source_side names the bar ("low" or "high") that
+    faces the resistor.
     """
-    unit, length, fingers = size
     tie_y, net, rail, well = tie
-    gate_tracks, drain_tracks, source_tracks = tracks
-    half, middle = centroid(counts)
-    ties = []
+    gate_tracks, drain_side, source_side_tracks = tracks
+    half, middle = centroid(counts, [item for item in pieces if item not in counts])
     for item in with_ties(half, middle):
         if item == "tie":
-            x = row.tie(height, well=well)
-            drop(x, tie_y, net, rail)
-            ties.append(x)
+            drop(row.tie(height, well=well), tie_y, net, rail)
             continue
-        device = row.mos(kind_, unit, length, fingers)
+        name, width, fingers, res_width, res_length_ = pieces[list(groups)[0] if item == "dummy" else item]
+        device = row.mos(kind_, width, transistor(name)[1], fingers)
         source_bar = device.high if source_side == "high" else device.low
         centre = (source_bar[0] + source_bar[2]) / 2
         if item == "dummy":
             strap(device)
-            rppd(centre, res_y, *resistors[list(groups)[0]], shorted=True)
+            rppd(centre, res_y, res_width, res_length_, shorted=net)
             vertical("Metal1", centre, source_bar[1], rail.y[net], WIRE, net)
             drawing.via(centre, rail.y[net], "Metal1", "Metal2")
             continue
-        drain, gate, source = transistor(item)[2]
-        low_head, high_head = rppd(centre, res_y, *resistors[item])
+        drain, gate, source = transistor(name)[2]
+        low_head, high_head = rppd(centre, res_y, res_width, res_length_)
         near, far = (low_head, high_head) if source_side == "high" else (high_head, low_head)
         drop(*device.gate, gate, gate_tracks)
         # the low bar first, as hook keeps clear of the wires already drawn
         for side, bar in (("low", device.low), ("high", device.high)):
             if side == source_side:
-                hook(bar, source, source_tracks, beyond=near)
+                hook(bar, source, source_side_tracks, beyond=near)
             else:
-                hook(bar, drain, drain_tracks)
-        drop(centre, far, far_end(groups[item], source), rail)
-    return ties
+                hook(bar, drain, drain_side)
+        drop(centre, far, far_end(groups[name], source), rail)
 
 
-# sink row: the common-centroid sinks, then xmig with its resistor
+def single_device(name, kind_, row, low, gate_tracks, low_tracks, high_tracks, tie=None):
+    """A device's parts left to right, the net low on the low bars and the other on the high bars."""
+    drain, gate, source = transistor(name)[2]
+    if low not in (drain, source):
+        raise RuntimeError(f"{name} has no terminal on {low}")
+    high = source if low == drain else drain
+    _, length, _ = transistor(name)
+    devices = []
+    for width, count in single[name]:
+        if tie:
+            tie()
+        device = row.mos(kind_, width, length, count)
+        devices.append(device)
+        drop(*device.gate, gate, gate_tracks)
+        hook(device.low, low, low_tracks)
+        hook(device.high, high, high_tracks)
+    return devices
+
+
+# PMOS row: the level shifter's source and cascode, then the fold sources on pf
+row = Row(0.0, source_y)
+
+
+def source_tie():
+    drop(row.tie(source_height, well=True), source_y + 0.3, "vdd", vdd_rail)
+
+
+single_device("xlss", "pmos", row, "vdd", source_tracks, vdd_rail, drain_tracks, source_tie)
+cascode = single_device("xlsc", "pmos", row, "g", source_tracks, source_tracks, drain_tracks, source_tie)
+centroid_row(row, "pmos", source_height, source_counts, source_pieces, (source_y + 0.3, "vdd", vdd_rail, True),
+             source_res_y, SOURCES, (source_tracks, drain_tracks, source_tracks), "low")
+source_right = row.cursor
+drawing.box("NWell", -1.0, source_y - 1.0, source_right, source_y + source_height + 1.0)
+jump("g", cascode[0].gate[0], source_tracks, drain_tracks)
+
+
+# middle row: the level shifter and the common-gate fold in their own wells, then the mirror loop
+# device, the follower and the Z cascode
+row = Row(0.0, middle_y)
+
+
+def island(name, low):
+    """A PMOS in an n-well of its own at its bulk, tied at both ends."""
+    height = snap(row_height(single[name]))
+    left = row.cursor
+    drop(row.tie(height, well=True), middle_y + 0.3, bulk(name), drain_tracks)
+    devices = single_device(name, "pmos", row, low, drain_tracks, drain_tracks, output_tracks)
+    drop(row.tie(height, well=True), middle_y + 0.3, bulk(name), drain_tracks)
+    # Each well carries a signal node, so it is kept tight to hold down its capacitance to the substrate.
+    drawing.box("NWell", left - 0.5, middle_y - 0.5, row.cursor - GAP + 0.5, middle_y + height + 0.5)
+    row.cursor += ISLAND_GAP
+    return devices
+
+
+def middle_tie():
+    drop(row.tie(middle_height), middle_y + middle_height - 0.3, "vss", output_tracks)
+
+
+island("xls", "g")
+fold = island("xfb", "w")
+loop = single_device("xmcg", "nmos", row, "gd", drain_tracks, drain_tracks, output_tracks, middle_tie)
+follower = single_device("xfx", "nmos", row, "m", drain_tracks, drain_tracks, output_tracks, middle_tie)
+z_cascode = single_device("xcz", "nmos", row, "z", drain_tracks, drain_tracks, output_tracks, middle_tie)
+middle_tie()
+
+# loop resistor upright beside the Z cascode, gd below and gld above
+width, length, ends = resistor("xrgd")
+if set(ends) != {"gd", "gld"}:
+    raise RuntimeError(f"xrgd joins {ends}, not gd and gld")
+res_centre = snap(row.cursor + 1.0 + width / 2)
+res_bottom = snap((drain_tracks.top + output_bottom - length) / 2)
+low_head, high_head = rppd(res_centre, res_bottom, width, length)
+drop(res_centre, low_head, "gd", drain_tracks)
+drop(res_centre, high_head, "gld", output_tracks)
+middle_right = res_centre + width / 2 + GAP
+
+# shared nets between the PMOS drains and the output channel
+jump("w", fold[0].gate[0], drain_tracks, copy_tracks)
+jump("vss", fold[0].gate[0], drain_tracks, output_tracks)
+jump("m", (loop[-1].right + follower[0].gate[0]) / 2, drain_tracks, output_tracks)
+jump("z", z_cascode[0].gate[0], drain_tracks, copy_tracks)
+
+
+# NMOS row: the regulated mirror on gl, then the sinks on nsf
 row = Row(0.0, sink_y)
-centroid_row(row, "nmos", (sink_unit, sink_length, sink_fingers), sink_height, sink_counts,
-             (sink_y + sink_height - 0.3, "vss", vss_rail, False), sink_resistor, sink_res_y, SINKS,
-             (follower_tracks, follower_tracks, sink_tracks), "high")
-
-drain, gate, source = transistor("xmig")[2]
-device = row.mos("nmos", mig_width, mig_length, mig_fingers)
-drop(*device.gate, gate, follower_tracks)
-hook(device.low, drain, follower_tracks)
-centre = (device.high[0] + device.high[2]) / 2
-low_head, high_head = rppd(centre, sink_res_y, *resistor("xrig")[:2])
-hook(device.high, source, sink_tracks, beyond=low_head)
-drop(centre, high_head, far_end("xrig", source), vss_rail)
-drop(row.tie(sink_height), sink_y + sink_height - 0.3, "vss", vss_rail)
-mig_x = device.right + 0.5
+centroid_row(row, "nmos", mirror_height, mirror_counts, mirror_pieces,
+             (sink_y + mirror_height - 0.3, "vss", vss_rail, False), mirror_res_y, MIRRORS,
+             (copy_tracks, copy_tracks, mirror_tracks), "high")
+centroid_row(row, "nmos", sink_height, sink_counts, sink_pieces,
+             (sink_y + sink_height - 0.3, "vss", vss_rail, False), sink_res_y, SINKS,
+             (copy_tracks, copy_tracks, sink_tracks), "high")
 sink_right = row.cursor
 
+# output tracks joined to the copies' tracks
+for net in ("m", "x", "dz"):
+    lower, upper = output_tracks.spans[net], copy_tracks.spans[net]
+    jump(net, (max(lower[0], upper[0]) + min(lower[1], upper[1])) / 2, output_tracks, copy_tracks)
 
-# mirror row: the level shifter's source, then the common-centroid mirror units
-row = Row(0.0, mirror_y)
-_, length, (drain, gate, source) = transistor("xlss")
-for width, count in level_source:
-    drop(row.tie(mirror_height, well=True), mirror_y + 0.3, "vdd", vdd_rail)
-    device = row.mos("pmos", width, length, count)
-    drop(*device.gate, gate, mirror_tracks)
-    hook(device.low, source, vdd_rail)
-    hook(device.high, drain, copy_tracks)
-
-mirror_ties = centroid_row(row, "pmos", (mirror_unit, mirror_length, mirror_fingers), mirror_height,
-                           mirror_counts, (mirror_y + 0.3, "vdd", vdd_rail, True), mirror_resistor, mirror_res_y,
-                           MIRRORS, (mirror_tracks, copy_tracks, mirror_tracks), "low")
-mirror_left = mirror_ties[0]
-mirror_centre = (mirror_ties[0] + mirror_ties[-1]) / 2
-pmos_right = row.cursor
+# vss from the output channel to the top rail at both ends
+for x in output_tracks.spans["vss"]:
+    jump("vss", x, output_tracks, vss_rail)
 
 
-def span(kind_, name, sizes):
-    """Width that Row.mos takes for a device's parts, ties not counted."""
-    length = transistor(name)[1]
-    total = 0.0
-    for width, count in sizes:
-        right = drawing.extent(kind_, "Activ", w=um(width), l=um(length), ng=str(count))[2]
-        total += OVERHANG + right + GAP
-    return total
-
-
-# follower row: the level shifter in its own well under its cascode, X follower and cascode, Z cascode
-row = Row(mirror_left - TIE - GAP - span("pmos", "xls", follower_parts["xls"]) - 4.0, follower_y)
-island_left = row.cursor
-island_height = snap(row_height(follower_parts["xls"]))
-_, length, (drain, gate, source) = transistor("xls")
-drop(row.tie(island_height, well=True), follower_y + 0.3, bulk("xls"), output_tracks)
-for width, count in follower_parts["xls"]:
-    device = row.mos("pmos", width, length, count)
-    drop(*device.gate, gate, output_tracks)
-    hook(device.low, source, output_tracks)
-    hook(device.high, drain, follower_tracks)
-island_right = row.cursor - GAP
-# The island's well is g's, so it is kept tight to hold down g's capacitance to the substrate.
-drawing.box("NWell", island_left - 0.5, follower_y - 0.5, island_right + 0.5, follower_y + island_height + 0.5)
-row.cursor += ISLAND_GAP
-
-
-def follower_tie():
-    drop(row.tie(follower_height), follower_y + follower_height - 0.3, "vss", follower_tracks)
-
-
-follower = {}
-for name in ("xfx", "xcx", "xcz"):
-    _, length, (drain, gate, source) = transistor(name)
-    follower[name] = []
-    for width, count in follower_parts[name]:
-        if name != "xcx":
-            follower_tie()
-        device = row.mos("nmos", width, length, count)
-        follower[name].append(device)
-        drop(*device.gate, gate, output_tracks)
-        hook(device.low, drain, output_tracks)
-        hook(device.high, source, follower_tracks)
-follower_tie()
-follower_right = row.cursor
-
-# dx from the X cascode's source back down to the follower's drain, n up from the mirror
-jump("dx", (follower["xfx"][-1].right + follower["xcx"][0].gate[0]) / 2, output_tracks, follower_tracks)
-jump("n", follower["xcx"][0].gate[0], copy_tracks, output_tracks)
-
-
-# cascode row: the level shifter's cascode over its well, copies' cascodes and the mirror loop under the mirror
-def cascode_tie():
-    x = row.tie(cascode_height, well=True)
-    drop(x, cascode_y + 0.3, "vdd", copy_tracks)
-    jump("vdd", x, vdd_rail, copy_tracks)
-
-
-row = Row(island_left, cascode_y)
-cascode_tie()
-_, length, (drain, gate, source) = transistor("xlsc")
-for width, count in cascode_parts["xlsc"]:
-    device = row.mos("pmos", width, length, count)
-    drop(*device.gate, gate, copy_tracks)
-    hook(device.low, source, copy_tracks)
-    hook(device.high, drain, output_tracks)
-cascode_tie()
-
-copies = ("xmzc", "xmbc", "xmcg")
-row.cursor = mirror_centre - (sum(span("pmos", name, cascode_parts[name]) for name in copies) + 4 * (TIE + GAP)) / 2
-cascode_tie()
-for name in copies:
-    _, length, (drain, gate, source) = transistor(name)
-    for width, count in cascode_parts[name]:
-        device = row.mos("pmos", width, length, count)
-        drop(*device.gate, gate, copy_tracks)
-        hook(device.low, source, copy_tracks)
-        hook(device.high, drain, output_tracks)
-    cascode_tie()
-drawing.box("NWell", -1.0, mirror_y - 1.0, max(pmos_right, row.cursor), cascode_y + cascode_height + 1.0)
-
-# gld from the mirror loop's drain to xmig at the row's end
-jump("gld", mig_x, output_tracks, follower_tracks)
-
-# vss from the follower row's track to the top rail at both ends
-for x in follower_tracks.spans["vss"]:
-    jump("vss", x, follower_tracks, vss_rail)
+# loop capacitor right of the PMOS and middle rows, top plate on gd, bottom plate on gld
+nets, model, params = instances["xcgd"]
+if model != "cap_cmim":
+    raise RuntimeError(f"xcgd is a {model}, not a cap_cmim")
+top_plate, bottom_plate = nets[:2]
+cap_width, cap_length = size_um(params["w"]), size_um(params["l"])
+cap_via = snap(max(source_right, middle_right) + 2.0)
+cap_left = snap(cap_via + 3.0)
+top_y = drain_tracks.y[top_plate]
+bottom_y = output_tracks.y[bottom_plate]
+cap_bottom = snap((top_y + bottom_y - cap_length) / 2)
+drawing.place("cmim", cap_left, cap_bottom, w=um(cap_width), l=um(cap_length))
+cap_centre = (cap_left + cap_width / 2, cap_bottom + cap_length / 2)
+drawing.via(cap_via, top_y, "Metal2", "TopMetal1", columns=2, rows=2)
+drawing.wire("TopMetal1", [(cap_via, top_y), (cap_centre[0], top_y), cap_centre], 2.0)
+drawing.via(cap_via, bottom_y, "Metal2", "Metal5", columns=2, rows=2)
+drawing.wire("Metal5", [(cap_via, bottom_y), (cap_centre[0], bottom_y), cap_centre], 2.0)
+drain_tracks.reach(top_plate, cap_via)
+output_tracks.reach(bottom_plate, cap_via)
+cap_right = cap_left + cap_width + 1.0
 
 # rails across the cell
-right = max(sink_right, pmos_right, follower_right)
+right = max(source_right, middle_right, sink_right, cap_right)
 for rail, net in ((vdd_rail, "vdd"), (vss_rail, "vss")):
     rail.reach(net, 0.0)
     rail.reach(net, right)

@@ -58,20 +58,20 @@ def read_subckt(path, name):
 class Placed:
     """One PCell instance, with its shapes in the top cell's coordinates."""
 
-    def __init__(self, drawing, cell, x, y):
+    def __init__(self, drawing, cell, x, y, rotation=0):
         self.drawing = drawing
         self.cell = cell
         self.x = x
         self.y = y
+        self.trans = pya.DTrans(rotation, False, x, y)
 
     def boxes(self, layer, datatype=DRAWING):
         """Merged shapes of one layer as (x1, y1, x2, y2) in um, left to right."""
         index = self.drawing.layer(layer, datatype)
         region = pya.Region(self.cell.begin_shapes_rec(index))
-        shift = pya.DVector(self.x, self.y)
         found = []
         for polygon in region.each_merged():
-            box = polygon.bbox().to_dtype(self.drawing.layout.dbu).moved(shift)
+            box = polygon.bbox().to_dtype(self.drawing.layout.dbu).transformed(self.trans)
             found.append((box.left, box.bottom, box.right, box.top))
         return sorted(found)
 
@@ -104,10 +104,11 @@ class Drawing:
         box = pya.Region(cell.begin_shapes_rec(self.layer(layer))).bbox().to_dtype(self.layout.dbu)
         return box.left, box.bottom, box.right, box.top
 
-    def place(self, name, x, y, **params):
+    def place(self, name, x, y, rotation=0, **params):
+        """A PCell variant with its origin on the point, turned by rotation quarter turns anticlockwise."""
         cell = self.pcell(name, **params)
-        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-        return Placed(self, cell, x, y)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
+        return Placed(self, cell, x, y, rotation)
 
     def box(self, layer, x1, y1, x2, y2, datatype=DRAWING):
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))

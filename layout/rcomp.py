@@ -33,10 +33,11 @@ SPINE = 2.0
 
 # gate lines and filters
 BUS_PITCH = 2.0
-LINE_PITCH = 47.0
-STRIP_PITCH = 3.0
-FILTER_X = 10.0
+LINE_PITCH = shape.STRIP_L + 4.5
+STRIP_PITCH = 2.0
+FILTER_X = 1.0
 CAP_GAP = 2.5
+RISER_STEP = 1.5
 
 if shape.BASE_UNITS != shape.SEGMENT_UNITS:
     raise RuntimeError("the array puts one base unit in each row, so BASE_UNITS must equal SEGMENT_UNITS")
@@ -44,8 +45,8 @@ if shape.BASE_UNITS != shape.SEGMENT_UNITS:
 drawing = Drawing("rcomp")
 
 
-def unit(x, y, width, length):
-    return drawing.place("rppd", x, y, w=um(width), l=um(length), b="0")
+def unit(x, y, width, length, rotation=0):
+    return drawing.place("rppd", x, y, rotation, w=um(width), l=um(length), b="0")
 
 
 def column_x(column):
@@ -212,30 +213,38 @@ filter_top = vdd_rail - 8.0
 strips = 2 * shape.FILTER_STRIPS
 
 
+# Each line lies on its side: the strips run along x, stacked downwards from strip 0, and the
+# serpentine ends on the right, where the source comes in, the mid node and the line leave.
 def line_x(index):
+    """Left end of a line's strip bodies."""
     return FILTER_X + index * LINE_PITCH
 
 
-def strip_x(line, strip):
-    return line_x(line) + strip * STRIP_PITCH
+def strip_y(strip):
+    """Centre of a strip, strip 0 at the top."""
+    return filter_top - shape.FILTER_R_W / 2 - strip * STRIP_PITCH
 
 
-def strip_centre(line, strip):
-    return strip_x(line, strip) + shape.FILTER_R_W / 2
+def head_x(index, right=True):
+    return line_x(index) + shape.STRIP_L + 0.28 if right else line_x(index) - 0.28
 
 
-head_y = filter_top + 0.28
+def tap_x(index):
+    """Column right of the heads where the source, mid node and line are taken."""
+    return head_x(index) + 1.2
+
+
 for bit in range(shape.BITS):
     true_line = 2 * bit
     complement_line = 2 * bit + 1
-    x = strip_centre(true_line, 0) + 0.9
+    x = tap_x(true_line) + 0.9
     nmos = Mos(drawing, "nmos", x, inverter_y, shape.INVERTER_NMOS_W, shape.INVERTER_L, 1)
     pmos = Mos(drawing, "pmos", x + 4.0, inverter_y, shape.INVERTER_PMOS_W, shape.INVERTER_L, 1)
 
     # shared gate, input down to the true line
     drawing.box("GatPoly", nmos.gate[0], nmos.gate[1] - 0.15, pmos.gate[0], nmos.gate[1] + 0.15)
     input_x = nmos.gate[0]
-    drawing.wire("Metal1", [(input_x, nmos.gate[1]), (input_x, head_y)], 0.3)
+    drawing.wire("Metal1", [(input_x, nmos.gate[1]), (input_x, strip_y(0)), (head_x(true_line), strip_y(0))], 0.3)
     drawing.label("Metal1", f"trim{bit}", input_x, nmos.gate[1] - 1.0, size=0.2)
 
     # output across to the complement line
@@ -244,10 +253,10 @@ for bit in range(shape.BITS):
     drawing.box("Metal1", nmos.high[0], pmos.high[1], pmos.high[2], pmos.high[3])
     drawing.wire("Metal1", [(pmos.high[2] - 0.15, pmos.high[3]), (pmos.high[2] - 0.15, out_y)], 0.3)
     drawing.via(pmos.high[2] - 0.15, out_y, "Metal1", "Metal2")
-    target = strip_centre(complement_line, 0)
+    target = tap_x(complement_line)
     drawing.wire("Metal2", [(pmos.high[2] - 0.15, out_y), (target, out_y)], 0.5)
     drawing.via(target, out_y, "Metal1", "Metal2")
-    drawing.wire("Metal1", [(target, out_y), (target, head_y)], 0.3)
+    drawing.wire("Metal1", [(target, out_y), (target, strip_y(0)), (head_x(complement_line), strip_y(0))], 0.3)
 
     # supplies and ties
     drawing.wire("Metal1", [(nmos.low[0] + 0.08, nmos.low[1]), (nmos.low[0] + 0.08, vss_rail)], 0.3)
@@ -264,7 +273,7 @@ for bit in range(shape.BITS):
     drawing.wire("Metal1", [(well_x + 0.5, inverter_y + 0.3), (well_x + 0.5, vdd_rail)], 0.3)
     drawing.via(well_x + 0.5, vdd_rail, "Metal1", "Metal2")
 
-rail_right = line_x(2 * shape.BITS)
+rail_right = max(tree_right, tap_x(2 * shape.BITS - 1) + RISER_STEP + 1.0)
 drawing.box("Metal2", tree_left, vss_rail - TRACK / 2, rail_right, vss_rail + TRACK / 2)
 drawing.box("Metal2", tree_left + SPINE + 1.0, vdd_rail - TRACK / 2, rail_right, vdd_rail + TRACK / 2)
 drawing.via(left_spine, vss_rail, "Metal1", "Metal2", columns=2)
@@ -272,41 +281,42 @@ drawing.label("Metal2", "vdd", rail_right - 1.0, vdd_rail)
 
 
 # filter strips, caps and their vss rail
-cap_top = filter_top - shape.STRIP_L - 1.0 - CAP_GAP
+middle = shape.FILTER_STRIPS - 1
+mid_y = (strip_y(middle) + strip_y(middle + 1)) / 2
+line_y = strip_y(strips - 1)
+cap_top = strip_y(strips - 1) - shape.FILTER_R_W / 2 - 1.0 - CAP_GAP
 cap_rail = cap_top - max([shape.FILTER_C1, *shape.FILTER_C2]) - 3.0
 sel_verticals = []
 for line_index, line in enumerate(lines):
     bit = line_index // 2
     for strip in range(strips):
-        unit(strip_x(line_index, strip), filter_top - shape.STRIP_L, shape.FILTER_R_W, shape.STRIP_L)
+        unit(line_x(line_index) + shape.STRIP_L, strip_y(strip) - shape.FILTER_R_W / 2,
+             shape.FILTER_R_W, shape.STRIP_L, rotation=1)
 
-    # jumpers alternate between the lower and upper heads
+    # jumpers alternate between the left and right heads
     for strip in range(strips - 1):
-        low = strip % 2 == 0
-        y = filter_top - shape.STRIP_L - 0.28 if low else head_y
-        drawing.box("Metal1", strip_x(line_index, strip), y - 0.15, strip_x(line_index, strip + 1) + shape.FILTER_R_W, y + 0.15)
+        x = head_x(line_index, right=strip % 2 == 1)
+        drawing.box("Metal1", x - 0.15, strip_y(strip + 1), x + 0.15, strip_y(strip))
 
     # mid node on the jumper between the two resistors, line at the last strip
-    middle = shape.FILTER_STRIPS - 1
-    mid_x = (strip_centre(line_index, middle) + strip_centre(line_index, middle + 1)) / 2
-    mid_y = head_y if middle % 2 else filter_top - shape.STRIP_L - 0.28
-    line_head = strip_centre(line_index, strips - 1)
-    tap_y = head_y + 2.0
-    drawing.wire("Metal1", [(line_head, head_y), (line_head, tap_y)], 0.3)
-    drawing.via(line_head, tap_y, "Metal1", "TopMetal1", columns=2, rows=2)
-    sel_verticals.append((line_head, tap_y, line))
-    drawing.wire("Metal1", [(mid_x, mid_y), (mid_x, tap_y)], 0.3)
-    drawing.via(mid_x, tap_y, "Metal1", "TopMetal1", columns=2, rows=2)
+    right = head_x(line_index)
+    tap = tap_x(line_index)
+    drawing.wire("Metal1", [(right, mid_y), (tap, mid_y)], 0.3)
+    drawing.via(tap, mid_y, "Metal1", "TopMetal1", columns=2, rows=2)
+    drawing.wire("Metal1", [(right, line_y), (tap, line_y)], 0.3)
+    drawing.via(tap, line_y, "Metal1", "TopMetal1", columns=2, rows=2)
+    sel_verticals.append((tap, line_y, line))
 
-    # capacitors, top plate first
+    # capacitors below, top plate first
     first_x = line_x(line_index)
     second_x = first_x + shape.FILTER_C1 + CAP_GAP
     c2 = shape.FILTER_C2[bit]
     drawing.place("cmim", first_x, cap_top - shape.FILTER_C1, w=um(shape.FILTER_C1), l=um(shape.FILTER_C1))
     drawing.place("cmim", second_x, cap_top - c2, w=um(c2), l=um(c2))
-    drawing.wire("TopMetal1", [(mid_x, tap_y), (mid_x, cap_top - 2.0)], 2.0)
-    drawing.wire("TopMetal1", [(line_head, tap_y), (line_head, cap_top + 3.0),
-                               (second_x + c2 / 2, cap_top + 3.0), (second_x + c2 / 2, cap_top - 2.0)], 2.0)
+    first_centre = first_x + shape.FILTER_C1 / 2
+    second_centre = second_x + c2 / 2
+    drawing.wire("TopMetal1", [(tap, mid_y), (first_centre, mid_y), (first_centre, cap_top - 2.0)], 2.0)
+    drawing.wire("TopMetal1", [(tap, line_y), (second_centre, line_y), (second_centre, cap_top - 2.0)], 2.0)
     for x, side in ((first_x, shape.FILTER_C1), (second_x, c2)):
         drawing.box("Metal5", x + side / 2 - 1.0, cap_top - side, x + side / 2 + 1.0, cap_rail)
         drawing.via(x + side / 2, cap_rail, "Metal2", "Metal5", columns=2, rows=2)
@@ -315,18 +325,20 @@ drawing.box("Metal2", tree_left, cap_rail - TRACK / 2, rail_right, cap_rail + TR
 drawing.via(left_spine, cap_rail, "Metal1", "Metal2", columns=2)
 
 # gate lines up to their buses
-# A line's riser is moved off any switch gate riser that comes down past its bus.
+# A line's riser steps right of its tap, and further off any switch gate riser that comes down
+# past its bus.
 for x, y, line in sel_verticals:
     blocked = [gate_x for gate_x, _, gate_line in gate_verticals if bus_y[gate_line] < bus_y[line]]
-    riser = x
-    for step in range(40):
-        riser = x + (step + 1) // 2 * 1.5 * (1 if step % 2 else -1)
+    for step in range(1, 40):
+        riser = x + step * RISER_STEP
         if all(abs(riser - gate_x) > 1.5 for gate_x in blocked):
             break
     else:
         raise RuntimeError(f"no room for the riser of {line}")
     drawing.wire("Metal3", [(x, y), (riser, y), (riser, bus_y[line])], 0.5)
     drawing.via(riser, bus_y[line], "Metal2", "Metal3", columns=2)
+    if riser + 1.0 > tree_right:
+        drawing.box("Metal2", tree_right - 1.0, bus_y[line] - TRACK / 2, riser + 1.0, bus_y[line] + TRACK / 2)
 
 # left spine runs the whole height
 drawing.box("Metal1", left_spine - SPINE / 2, cap_rail - TRACK / 2, left_spine + SPINE / 2, string_bottom)

@@ -2,28 +2,28 @@
 
 rebcon is the optical receiver front end of an industrial infrared data-link chip, a hard macro for IHP SG13G2. It takes a 10 pF photodiode and drives a 0.5 pF limiting amplifier with 2 kOhm of transimpedance and at least 100 MHz of bandwidth, from a 1.08 to 1.32 V supply over -40 to 105 C.
 
-The photodiode never sees a gain stage. A class-II current conveyor holds the diode's node (X, the pin `in`) near 0.25 V through a low input impedance and copies the diode current twice into a small shunt-feedback TIA. A dummy copy (ZB) runs into a trimmed rppd string, Rcomp, whose tap drives the conveyor's Y input. That positive feedback pulls the input resistance from the follower's own 1/gm (about 75 Ohm at tt) down to about 25 Ohm, which keeps the input pole far above the signal band. The tap is chosen once per die by a tester-style measurement at 27 C and 1.2 V and then holds at every corner.
+The photodiode never sees a gain stage. A class-II current conveyor holds the diode's node (X, the pin `in`) near 0.24 V through a low input impedance and copies the diode current twice into a small shunt-feedback TIA. A dummy copy (ZB) runs into a trimmed rppd string, Rcomp, whose tap drives the conveyor's Y input. That positive feedback pulls the input resistance from the follower's own 1/gm (about 80 Ohm at tt) down to about 27 Ohm, which keeps the input pole far above the signal band. The tap is chosen once per die by a tester-style measurement at 27 C and 1.2 V and then holds at every corner.
 
-The conveyor's mirror has no diode in the X stack. Its input device is held by a flipped-follower loop, so its drain needs only a Vdsat, and the room goes into rppd degeneration of the mirror and of the sinks, which sets their noise. The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PCells and simulated as extracted; the TIA, driver and bias stay schematics with estimated wire loads.
+The copied current never passes through a PMOS device. The follower's drain current is folded at a node held by a local loop and taken out by an NMOS mirror referred to vss, and the supply side holds only constant PMOS sources on one gate line. Each source whose current reaches Z has a scaled twin that takes the same current back out there, so their bias errors and supply ripple cancel and the conveyor sends almost no dark current into the TIA. The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PCells and simulated as extracted; the TIA, driver and bias stay schematics with estimated wire loads.
 
 ```
- photodiode           +---------------- ccii (drawn) ----------------+
- (bench model)  in    | X  NMOS follower, cascode, degenerated sink  Z |--- 2 Ix ---> tia ----> driver ----> out
-  10 pF  ------------>| Y  PMOS level shifter                       ZB |--- 0.4 Ix --+ (CS, Rf)  (CS, R2f/R2)  (0.5 pF)
-                      |    mirror: degenerated PMOS, flipped-follower  |             |
-                      |    loop on its gate line                       |             v
-                      +------------------------------------------------+   rcomp (drawn): 94 to 182 Ohm in 16 taps,
-                         ^ Y            ^ bias lines, level-shift servo       switch tree on trim3..trim0
+ photodiode           +------------------ ccii (drawn) ------------------+
+ (bench model)  in    | X  NMOS follower, drain on m; degenerated X sink  Z |--- 2 Ix ---> tia ----> driver ----> out
+  10 pF  ------------>| Y  PMOS level shifter                           ZB |--- 0.4 Ix --+ (CS, Rf)  (CS, R2f/R2)  (0.5 pF)
+                      |    m: PMOS fold source, NMOS mirror held by a loop  |             |
+                      |    Z, ZB: PMOS twins, NMOS copies, sink twin, fold  |             v
+                      +-----------------------------------------------------+   rcomp (drawn): 94 to 182 Ohm in 16 taps,
+                         ^ Y            ^ bias lines, level-shift servo            switch tree on trim3..trim0
                          |              |
-                         +---- tap -----+-- ccbias: sink line, pb, pz, pl, replica servo
- bias: cascoded constant-gm core with start-up; sink, cascode, reference and TIA/driver bias lines
+                         +---- tap -----+-- ccbias: sink line, vref, pf, rn, pl, replica servo
+ bias: cascoded constant-gm core with start-up; sink, cascode and TIA/driver bias lines
 ```
 
 ## Ports
 
 | port | direction | function |
 | --- | --- | --- |
-| in | analog input | photodiode cathode, conveyor X, 0.22 to 0.30 V in the dark |
+| in | analog input | photodiode cathode, conveyor X, 0.21 to 0.27 V in the dark |
 | out | analog output | to the limiting amplifier (0.5 pF), about 0.5 V in the dark, rises with light |
 | trim3..trim0 | static inputs | Rcomp code, trim3 the MSB, at vdd and vss levels from the fuse block |
 | vdd, vss | supply | 1.08 to 1.32 V, and ground |
@@ -80,6 +80,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, KLayout, OpenVA
 | `make noise-contrib` | noise contributions by device at ff_hot, written to `runs/noise_ff_hot.md` |
 | `make crossings` | the benches at the crossings of the supply, temperature and passive corners, written to `runs/crossings.md` |
 | `make mismatch` | 200 trimmed mismatch samples at tt and ss_cold, written to `runs/mismatch.md` |
+| `make psr-paths` | the supply on each block's own supply pin alone at 1, 10 and 100 MHz, at tt and ss_hot, written to `runs/psr_paths.md` |
 | `make model` | the Verilog-A model compiled by OpenVAF to `build/osdi/rebcon.osdi` |
 | `make compression` | compression and linearity on the model at every corner, with the transistors' 1 dB point beside it, written to `runs/compression.md` |
 | `make eye15` | a 155 Mb/s PRBS-15 eye on the model at every corner, with the link bench's PRBS-7 on the model and on the transistors, written to `runs/eye_prbs15.md` |
@@ -91,7 +92,7 @@ Every run goes through `signoff sim`, so corners, model headers and benches come
 
 | path | contents |
 | --- | --- |
-| `cells/` | one subcircuit a block: ccii (the conveyor's signal path, drawn), ccbias (its bias lines and servo), rcomp (generated by `cells/rcomp.py`, drawn), tia, driver, bias, and the top level rebcon, which only wires them |
+| `cells/` | one subcircuit a block: ccii (the conveyor's signal path and mirror loop, drawn), ccbias (its bias lines and servo), rcomp (generated by `cells/rcomp.py`, drawn), tia, driver, bias, and the top level rebcon, which only wires them |
 | `models/` | the Verilog-A model of the trimmed macro |
 | `layout/` | the KLayout scripts that draw ccii and rcomp from the kit's PCells, and the layout picture |
 | `benches/` | plain ngspice decks, one a figure; `surround.spice` and `fixture.spice` are the sample netlist that the trim and every trimmed bench share, so a mismatch seed draws the same die in both; `records.toml` holds the crossing corners and the benches of the recorded runs (noise breakdown, the model's records, bandwidth against photodiode capacitance, the trim reading's settling) |

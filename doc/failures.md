@@ -71,6 +71,25 @@ Noise, analysis. At ff_hot the X sink's and the mirror's degeneration resistors 
 
 Before the revision, noise had no kept attempt.
 
+## Second conveyor revision
+
+Runs named `scratch` are `signoff sim --schematic` runs of the project's benches on a scratch copy of the tree with the cells under change, at the corner named.
+
+| what failed | cause | fix |
+| --- | --- | --- |
+| A PMOS common-gate follower at X, with Y on its gate, gave 1/gm of 100 to 140 Ohm at 0.6 mA and X from 0.38 to 0.54 V over the corners (scratch device runs) | the low-voltage PMOS reaches only about 12 mS of gm at 0.6 mA and its threshold spreads widely | kept the NMOS follower and the level shifter; the fold sits at the follower's drain |
+| With the fold through a PMOS common-gate device into an NMOS diode mirror, the native input resistance rose from about 80 to 100 Ohm, so code 15 still read 57 Ohm at tt (scratch `input` runs at codes 0 and 15) | the follower's drain saw 580 to 900 Ohm, and its drain conductance of 0.55 mS fed a third of the signal back | the follower's drain is the node m itself, held low-ohmic by the mirror loop |
+| The first mirror loop crossed at 71 MHz and the bandwidth fell to 115 MHz at tt (scratch `loop_local` and `ac` runs) | a 0.6 pF MIM and large mirror gates on gl | no capacitor on the gates, mirror devices 0.3 um long with small area: the loop crosses at 105 to 160 MHz |
+| With m held a resistor drop above the replica's X, m - X spread from 0.15 to 0.41 V over the corners and the dark current reached 58 uA at ff_hot (scratch `op` runs) | the drop follows the constant-gm current, and the twins' and copies' drains moved away from Z | m held at Z's level by a replica of the TIA's input device |
+| With 0.13 um PMOS sources and NMOS copies the dark current was 27 to 47 uA at ff_hot (scratch `op` runs) | 10 to 30 mV between m and Z moved the short devices' currents by about 1.5 uA/mV | the sources and the mirror at 0.3 um: 14 uA at ff_hot |
+| mcg had no room at ss_cold and ss_hot (down to -0.14 V) while the loop's PMOS source was in triode at ff_hot | with its drain on the gates, mcg's Vds is the gates' voltage less m, which shrinks at the slow corners; a resistor drop lifting gd grows at the fast ones | gd 5.5 kOhm above the gates with a MIM across, one sink unit through it, and the pf drop cut to about 0.2 V |
+| A core copy's rppd drop as vref put X at 0.13 V at ss_cold and 0.30 V at ff_hot; 0.8 of the sink line's diode voltage left the X sink 20 to 40 mV short at ff_hot (scratch `op` runs) | the first is too strongly PTAT, the second not at all | vref mixes both, X at 0.21 to 0.27 V |
+| The level shifter's source, short and without its cascode, carried -25 dB of supply ripple into g from 1 MHz up (scratch node probes of the `psr` deck at tt) | its drain conductance sees the whole ripple across it | a long source under a cascode whose gate follows vdd |
+| A cascode gate referred to vss, and then a cascode in a quiet n-well, left X at -28 and -34 dB (scratch `psr` runs at tt) | in both cases lsm did not follow vdd, so xlss saw ripple across it and its large drain junction injected into g | cascode gate on the vdd-referred pl line, well at vdd, cascode small: X at -38 dB at tt |
+| Transimpedance fell to 65.8 dBOhm at ff_hot and the mirror loop's gain to 10 dB (scratch `ac` and `loop_local` runs) | the loop's PMOS source sat at the edge of triode at ff_hot, where the pf drop is largest | pf drop cut from about 0.3 to 0.2 V at tt: 67.3 dBOhm |
+| The TIA's and driver's own supply paths were flat at -29 and -24 dB from 1 MHz at ss_hot (scratch `psr_paths` runs at ss_hot on the first revision) | their loads' reference sinks had cascodes in triode (ptia and pdrv at 0.31 V, ncs at 0.64 V), so the reference current followed vdd | ncs lowered by about 0.08 V: -34 and -32 dB at 1 MHz (scratch `psr_paths` runs at ss_hot) |
+| Five cascoded-load candidates for the TIA and driver improved 100 MHz by 5 to 7 dB but made 1 MHz 2 to 5 dB worse and ss_hot worse overall (scratch `psr_paths` runs) | their cascode lines, from low-gm diodes, did not follow vdd at low frequency | not kept; the loads are as before |
+
 ## Behavioural model
 
 | what failed | cause | fix |

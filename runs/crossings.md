@@ -7,57 +7,57 @@ signoff sim's own lines, quoted as it printed them.
 
 | corner | bench | figures | signoff sim |
 | --- | --- | --- | --- |
-| ss_cold_high | op | x_v = 0.2701, y_v = 0.0292, level_shift_v = 0.2409, sat_margin_v = 0.02406, sat_ccii_ls = 0.5022, sat_ccii_lsc = 0.3659, sat_ccii_lss = 0.04602, sat_ccii_fx = 0.2659, sat_ccii_cx = 0.3655, sat_ccii_sx = 0.1411, sat_ccii_mx = 0.02406, sat_ccii_mcg = 0.3722, sat_ccii_mig = 0.5115, sat_ccii_mz = 0.2955, sat_ccii_mzc = 0.09997, sat_ccii_mb = 0.3274, sat_ccii_mbc = 0.6362, sat_ccii_cz = 0.2413, sat_ccii_sz = 0.1323, sat_ccb_srp = 0.2641, sat_ccb_src = 0.431, sat_ccb_srd = 0.2458, sat_ccb_mpb = 0.4763, sat_ccb_mpbs = 0.5099, sat_ccb_mpz = 0.5511, sat_ccb_mpl = 0.5319, sat_ccb_mpls = 0.3987, sat_ccb_lsr = 0.5119, sat_ccb_lsrc = 0.3493, sat_ccb_lsrs = 0.06288, sat_ccb_fxr = 0.2402, sat_ccb_cxr = 0.5964, sat_ccb_sxr = 0.1479, sat_ccb_ta = 0.3479, sat_ccb_pa = 0.3912, sat_ccb_pb = 0.3474, sat_ccb_la = 0.2384, sat_ccb_lb = 0.2814, sat_ccb_mc = 0.7005, sat_ccb_md = 0.4045 | row x_level, missed on the schematic: 0.270067 V (at least 0.18, at most 0.26) at ss_cold_high<br>row saturation_margin, met on the schematic: 0.0240569 V (at least 0) at ss_cold_high |
-| ss_cold_high | input | trim_rin_ohm = 24.5, code = 11, rin_ohm = 26.76, pm_deg = 56.21, crossing_mhz = 182.4 | row input_resistance, met on the schematic: 26.7613 Ohm (at least 20, at most 40) at ss_cold_high<br>row rcomp_phase_margin, met on the schematic: 56.2051 deg (at least 55) at ss_cold_high |
-| ss_cold_high | ac | trim_rin_ohm = 24.5, code = 11, zt_dbohm = 68.8, bw_mhz = 214.2 | row bandwidth, met on the schematic: 214.21 MHz (at least 100) at ss_cold_high<br>row transimpedance, met on the schematic: 68.8012 dBOhm (at least 66) at ss_cold_high |
-| ss_cold_high | psr | trim_rin_ohm = 24.5, code = 11, gain_db = -2.044, x_gain_db = -32.65 | row supply_rejection, missed on the schematic: -2.0436 dB (at most -20) at ss_cold_high |
-| ss_cold_high | noise | trim_rin_ohm = 24.5, code = 11, in_pa = 16.79 | row noise, met on the schematic: 16.7942 pA/rtHz (at most 20) at ss_cold_high |
-| ss_cold_high | loop_tia | pm_deg = 102.3, unity_mhz = 423, dc_gain_db = 16.03 | row tia_phase_margin, met on the schematic: 102.262 deg (at least 55) at ss_cold_high |
-| ss_cold_high | loop_driver | pm_deg = 109.2, unity_mhz = 415, dc_gain_db = 7.474 | row driver_phase_margin, met on the schematic: 109.247 deg (at least 55) at ss_cold_high |
-| ss_cold_high | loop_local | mirror_pm_deg = 84.65, mirror_unity_mhz = 290.3, mirror_dc_gain_db = 40.2, servo_pm_deg = 83.4, servo_unity_mhz = 1.614, servo_dc_gain_db = 28.67, pm_deg = 83.4 | row local_loop_phase_margin, met on the schematic: 83.3985 deg (at least 55) at ss_cold_high |
-| ss_cold_high | startup | op_supply_ma = 3.02, settle_us = 3.927 | row startup, met on the schematic: 3.92734 us (at most 20) at ss_cold_high |
-| ff_hot_low | op | x_v = 0.2547, y_v = 0.05838, level_shift_v = 0.1963, sat_margin_v = -0.01776, sat_ccii_ls = 0.2799, sat_ccii_lsc = 0.02825, sat_ccii_lss = 0.1228, sat_ccii_fx = 0.07709, sat_ccii_cx = 0.01641, sat_ccii_sx = 0.009831, sat_ccii_mx = 0.01265, sat_ccii_mcg = 0.08578, sat_ccii_mig = 0.2222, sat_ccii_mz = 0.06046, sat_ccii_mzc = -0.01776, sat_ccii_mb = 0.0869, sat_ccii_mbc = 0.3491, sat_ccii_cz = 0.05003, sat_ccii_sz = -0.0101, sat_ccb_srp = 0.1664, sat_ccb_src = 0.165, sat_ccb_srd = 0.04856, sat_ccb_mpb = 0.3374, sat_ccb_mpbs = 0.1436, sat_ccb_mpz = 0.292, sat_ccb_mpl = 0.3338, sat_ccb_mpls = 0.0484, sat_ccb_lsr = 0.2548, sat_ccb_lsrc = 0.03849, sat_ccb_lsrs = 0.1531, sat_ccb_fxr = 0.1011, sat_ccb_cxr = 0.3896, sat_ccb_sxr = -0.0124, sat_ccb_ta = 0.1552, sat_ccb_pa = 0.3022, sat_ccb_pb = 0.2024, sat_ccb_la = -0.0003397, sat_ccb_lb = 0.09658, sat_ccb_mc = 0.5136, sat_ccb_md = 0.2134 | row x_level, met on the schematic: 0.254726 V (at least 0.18, at most 0.26) at ff_hot_low<br>row saturation_margin, missed on the schematic: -0.0177556 V (at least 0) at ff_hot_low |
-| ff_hot_low | input | trim_rin_ohm = 25, code = 5, rin_ohm = 27.93, pm_deg = 65.68, crossing_mhz = 234.3 | row input_resistance, met on the schematic: 27.9274 Ohm (at least 20, at most 40) at ff_hot_low<br>row rcomp_phase_margin, met on the schematic: 65.6804 deg (at least 55) at ff_hot_low |
-| ff_hot_low | ac | trim_rin_ohm = 25, code = 5, zt_dbohm = 67.6, bw_mhz = 254.6 | row bandwidth, met on the schematic: 254.554 MHz (at least 100) at ff_hot_low<br>row transimpedance, met on the schematic: 67.6003 dBOhm (at least 66) at ff_hot_low |
-| ff_hot_low | psr | trim_rin_ohm = 25, code = 5, gain_db = -1.476, x_gain_db = -32.37 | row supply_rejection, missed on the schematic: -1.47609 dB (at most -20) at ff_hot_low |
-| ff_hot_low | noise | trim_rin_ohm = 25, code = 5, in_pa = 23.82 | row noise, missed on the schematic: 23.8166 pA/rtHz (at most 20) at ff_hot_low |
-| ff_hot_low | loop_tia | pm_deg = 118.7, unity_mhz = 315.7, dc_gain_db = 12.92 | row tia_phase_margin, met on the schematic: 118.697 deg (at least 55) at ff_hot_low |
-| ff_hot_low | loop_driver | pm_deg = 93.18, unity_mhz = 1036, dc_gain_db = 9.932 | row driver_phase_margin, met on the schematic: 93.183 deg (at least 55) at ff_hot_low |
-| ff_hot_low | loop_local | mirror_pm_deg = 83.84, mirror_unity_mhz = 378.2, mirror_dc_gain_db = 37.45, servo_pm_deg = 86.61, servo_unity_mhz = 2.089, servo_dc_gain_db = 21.24, pm_deg = 83.84 | row local_loop_phase_margin, met on the schematic: 83.8357 deg (at least 55) at ff_hot_low |
-| ff_hot_low | startup | op_supply_ma = 7.99, settle_us = 2.997 | row startup, met on the schematic: 2.99746 us (at most 20) at ff_hot_low |
-| ss_cold_passive_bcs | op | x_v = 0.228, y_v = 0.02793, level_shift_v = 0.2001, sat_margin_v = 0.01143, sat_ccii_ls = 0.486, sat_ccii_lsc = 0.1635, sat_ccii_lss = 0.06505, sat_ccii_fx = 0.08868, sat_ccii_cx = 0.3382, sat_ccii_sx = 0.09547, sat_ccii_mx = 0.01143, sat_ccii_mcg = 0.3915, sat_ccii_mig = 0.254, sat_ccii_mz = 0.115, sat_ccii_mzc = 0.04451, sat_ccii_mb = 0.1467, sat_ccii_mbc = 0.5713, sat_ccii_cz = 0.2608, sat_ccii_sz = 0.09382, sat_ccb_srp = 0.2118, sat_ccb_src = 0.2136, sat_ccb_srd = 0.2526, sat_ccb_mpb = 0.4774, sat_ccb_mpbs = 0.2663, sat_ccb_mpz = 0.5271, sat_ccb_mpl = 0.5314, sat_ccb_mpls = 0.1667, sat_ccb_lsr = 0.4902, sat_ccb_lsrc = 0.1523, sat_ccb_lsrs = 0.07953, sat_ccb_fxr = 0.06785, sat_ccb_cxr = 0.5647, sat_ccb_sxr = 0.09721, sat_ccb_ta = 0.1602, sat_ccb_pa = 0.3389, sat_ccb_pb = 0.2689, sat_ccb_la = 0.2196, sat_ccb_lb = 0.2881, sat_ccb_mc = 0.4923, sat_ccb_md = 0.3889 | row x_level, met on the schematic: 0.228013 V (at least 0.18, at most 0.26) at ss_cold_passive_bcs<br>row saturation_margin, met on the schematic: 0.0114265 V (at least 0) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | input | trim_rin_ohm = 24, code = 9, rin_ohm = 31.21, pm_deg = 59.94, crossing_mhz = 191.7 | row input_resistance, met on the schematic: 31.2092 Ohm (at least 20, at most 40) at ss_cold_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 59.9399 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | ac | trim_rin_ohm = 24, code = 9, zt_dbohm = 67.41, bw_mhz = 220.6 | row bandwidth, met on the schematic: 220.574 MHz (at least 100) at ss_cold_passive_bcs<br>row transimpedance, met on the schematic: 67.4081 dBOhm (at least 66) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | psr | trim_rin_ohm = 24, code = 9, gain_db = -2.685, x_gain_db = -32.19 | row supply_rejection, missed on the schematic: -2.68506 dB (at most -20) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | noise | trim_rin_ohm = 24, code = 9, in_pa = 18.29 | row noise, met on the schematic: 18.2859 pA/rtHz (at most 20) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_tia | pm_deg = 108.2, unity_mhz = 411.4, dc_gain_db = 14.37 | row tia_phase_margin, met on the schematic: 108.217 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_driver | pm_deg = 96.45, unity_mhz = 739.4, dc_gain_db = 9.503 | row driver_phase_margin, met on the schematic: 96.4471 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_local | mirror_pm_deg = 84.32, mirror_unity_mhz = 327.9, mirror_dc_gain_db = 38.37, servo_pm_deg = 81.21, servo_unity_mhz = 1.84, servo_dc_gain_db = 27.36, pm_deg = 81.21 | row local_loop_phase_margin, met on the schematic: 81.2065 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | startup | op_supply_ma = 3.405, settle_us = 3.413 | row startup, met on the schematic: 3.41261 us (at most 20) at ss_cold_passive_bcs |
-| ss_hot_passive_bcs | op | x_v = 0.2515, y_v = 0.05153, level_shift_v = 0.2, sat_margin_v = -0.02218, sat_ccii_ls = 0.3972, sat_ccii_lsc = -0.01107, sat_ccii_lss = 0.118, sat_ccii_fx = 0.005468, sat_ccii_cx = 0.1306, sat_ccii_sx = 0.01755, sat_ccii_mx = 0.01421, sat_ccii_mcg = 0.234, sat_ccii_mig = 0.1128, sat_ccii_mz = -0.002077, sat_ccii_mzc = 0.01015, sat_ccii_mb = 0.02652, sat_ccii_mbc = 0.456, sat_ccii_cz = 0.122, sat_ccii_sz = 0.006385, sat_ccb_srp = 0.1404, sat_ccb_src = 0.1125, sat_ccb_srd = 0.137, sat_ccb_mpb = 0.4255, sat_ccb_mpbs = 0.08452, sat_ccb_mpz = 0.4166, sat_ccb_mpl = 0.4632, sat_ccb_mpls = -0.02218, sat_ccb_lsr = 0.3786, sat_ccb_lsrc = -0.005534, sat_ccb_lsrs = 0.1442, sat_ccb_fxr = 0.01605, sat_ccb_cxr = 0.4886, sat_ccb_sxr = 0.0003111, sat_ccb_ta = 0.07382, sat_ccb_pa = 0.3274, sat_ccb_pb = 0.2003, sat_ccb_la = 0.06126, sat_ccb_lb = 0.1851, sat_ccb_mc = 0.4677, sat_ccb_md = 0.2869 | row x_level, met on the schematic: 0.2515 V (at least 0.18, at most 0.26) at ss_hot_passive_bcs<br>row saturation_margin, missed on the schematic: -0.0221837 V (at least 0) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | input | trim_rin_ohm = 24, code = 9, rin_ohm = 29.49, pm_deg = 62.78, crossing_mhz = 207.9 | row input_resistance, met on the schematic: 29.4906 Ohm (at least 20, at most 40) at ss_hot_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 62.776 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | ac | trim_rin_ohm = 24, code = 9, zt_dbohm = 66.96, bw_mhz = 233.7 | row bandwidth, met on the schematic: 233.749 MHz (at least 100) at ss_hot_passive_bcs<br>row transimpedance, met on the schematic: 66.9597 dBOhm (at least 66) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | psr | trim_rin_ohm = 24, code = 9, gain_db = -1.107, x_gain_db = -30.1 | row supply_rejection, missed on the schematic: -1.10662 dB (at most -20) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | noise | trim_rin_ohm = 24, code = 9, in_pa = 24.36 | row noise, missed on the schematic: 24.3558 pA/rtHz (at most 20) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_tia | pm_deg = 116.6, unity_mhz = 328.4, dc_gain_db = 12.38 | row tia_phase_margin, met on the schematic: 116.616 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_driver | pm_deg = 90.15, unity_mhz = 1075, dc_gain_db = 10.48 | row driver_phase_margin, met on the schematic: 90.1459 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_local | mirror_pm_deg = 80.07, mirror_unity_mhz = 387.6, mirror_dc_gain_db = 37.3, servo_pm_deg = 83.81, servo_unity_mhz = 1.741, servo_dc_gain_db = 23.76, pm_deg = 80.07 | row local_loop_phase_margin, met on the schematic: 80.0669 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | startup | op_supply_ma = 6.778, settle_us = 3.557 | row startup, met on the schematic: 3.55712 us (at most 20) at ss_hot_passive_bcs |
-| ff_cold_passive_wcs | op | x_v = 0.2718, y_v = 0.03393, level_shift_v = 0.2379, sat_margin_v = 0.02445, sat_ccii_ls = 0.3873, sat_ccii_lsc = 0.4076, sat_ccii_lss = 0.04754, sat_ccii_fx = 0.3363, sat_ccii_cx = 0.2533, sat_ccii_sx = 0.1337, sat_ccii_mx = 0.02445, sat_ccii_mcg = 0.2302, sat_ccii_mig = 0.6162, sat_ccii_mz = 0.355, sat_ccii_mzc = 0.0869, sat_ccii_mb = 0.3828, sat_ccii_mbc = 0.5375, sat_ccii_cz = 0.1582, sat_ccii_sz = 0.1187, sat_ccb_srp = 0.2169, sat_ccb_src = 0.5515, sat_ccb_srd = 0.1578, sat_ccb_mpb = 0.3906, sat_ccb_mpbs = 0.5663, sat_ccb_mpz = 0.4332, sat_ccb_mpl = 0.4089, sat_ccb_mpls = 0.4697, sat_ccb_lsr = 0.3923, sat_ccb_lsrc = 0.3937, sat_ccb_lsrs = 0.06851, sat_ccb_fxr = 0.3191, sat_ccb_cxr = 0.5024, sat_ccb_sxr = 0.1369, sat_ccb_ta = 0.4233, sat_ccb_pa = 0.3774, sat_ccb_pb = 0.3493, sat_ccb_la = 0.166, sat_ccb_lb = 0.1935, sat_ccb_mc = 0.7561, sat_ccb_md = 0.3259 | row x_level, missed on the schematic: 0.271814 V (at least 0.18, at most 0.26) at ff_cold_passive_wcs<br>row saturation_margin, met on the schematic: 0.0244483 V (at least 0) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | input | trim_rin_ohm = 25, code = 7, rin_ohm = 26.34, pm_deg = 60.36, crossing_mhz = 203.3 | row input_resistance, met on the schematic: 26.3391 Ohm (at least 20, at most 40) at ff_cold_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 60.3567 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | ac | trim_rin_ohm = 25, code = 7, zt_dbohm = 69.16, bw_mhz = 227.5 | row bandwidth, met on the schematic: 227.454 MHz (at least 100) at ff_cold_passive_wcs<br>row transimpedance, met on the schematic: 69.1588 dBOhm (at least 66) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | psr | trim_rin_ohm = 25, code = 7, gain_db = -2.376, x_gain_db = -34.15 | row supply_rejection, missed on the schematic: -2.3758 dB (at most -20) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | noise | trim_rin_ohm = 25, code = 7, in_pa = 16.57 | row noise, met on the schematic: 16.5706 pA/rtHz (at most 20) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_tia | pm_deg = 108, unity_mhz = 355.1, dc_gain_db = 14.75 | row tia_phase_margin, met on the schematic: 107.967 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_driver | pm_deg = 106.3, unity_mhz = 464.4, dc_gain_db = 8.039 | row driver_phase_margin, met on the schematic: 106.305 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_local | mirror_pm_deg = 84.58, mirror_unity_mhz = 264.9, mirror_dc_gain_db = 40.37, servo_pm_deg = 84.06, servo_unity_mhz = 1.983, servo_dc_gain_db = 28.81, pm_deg = 84.06 | row local_loop_phase_margin, met on the schematic: 84.0579 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | startup | op_supply_ma = 3.775, settle_us = 3.402 | row startup, met on the schematic: 3.40205 us (at most 20) at ff_cold_passive_wcs |
-| ff_hot_passive_wcs | op | x_v = 0.2964, y_v = 0.05944, level_shift_v = 0.237, sat_margin_v = 0.01841, sat_ccii_ls = 0.2913, sat_ccii_lsc = 0.2339, sat_ccii_lss = 0.1192, sat_ccii_fx = 0.2634, sat_ccii_cx = 0.04456, sat_ccii_sx = 0.05883, sat_ccii_mx = 0.02689, sat_ccii_mcg = 0.06206, sat_ccii_mig = 0.4919, sat_ccii_mz = 0.2501, sat_ccii_mzc = 0.03085, sat_ccii_mb = 0.2759, sat_ccii_mbc = 0.4131, sat_ccii_cz = 0.0411, sat_ccii_sz = 0.03049, sat_ccb_srp = 0.1906, sat_ccb_src = 0.4319, sat_ccb_srd = 0.03783, sat_ccb_mpb = 0.3327, sat_ccb_mpbs = 0.4, sat_ccb_mpz = 0.3169, sat_ccb_mpl = 0.332, sat_ccb_mpls = 0.2849, sat_ccb_lsr = 0.2718, sat_ccb_lsrc = 0.2389, sat_ccb_lsrs = 0.15, sat_ccb_fxr = 0.2838, sat_ccb_cxr = 0.4179, sat_ccb_sxr = 0.04098, sat_ccb_ta = 0.3561, sat_ccb_pa = 0.3571, sat_ccb_pb = 0.2882, sat_ccb_la = 0.01841, sat_ccb_lb = 0.08555, sat_ccb_mc = 0.7297, sat_ccb_md = 0.2241 | row x_level, missed on the schematic: 0.296413 V (at least 0.18, at most 0.26) at ff_hot_passive_wcs<br>row saturation_margin, met on the schematic: 0.0184076 V (at least 0) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | input | trim_rin_ohm = 25, code = 7, rin_ohm = 24.25, pm_deg = 61.01, crossing_mhz = 212.5 | row input_resistance, met on the schematic: 24.2519 Ohm (at least 20, at most 40) at ff_hot_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 61.0056 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | ac | trim_rin_ohm = 25, code = 7, zt_dbohm = 69.83, bw_mhz = 232.8 | row bandwidth, met on the schematic: 232.751 MHz (at least 100) at ff_hot_passive_wcs<br>row transimpedance, met on the schematic: 69.8345 dBOhm (at least 66) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | psr | trim_rin_ohm = 25, code = 7, gain_db = -0.9279, x_gain_db = -33.31 | row supply_rejection, missed on the schematic: -0.927898 dB (at most -20) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | noise | trim_rin_ohm = 25, code = 7, in_pa = 21.8 | row noise, missed on the schematic: 21.7977 pA/rtHz (at most 20) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_tia | pm_deg = 117.2, unity_mhz = 199.4, dc_gain_db = 11.27 | row tia_phase_margin, met on the schematic: 117.232 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_driver | pm_deg = 94.38, unity_mhz = 821.5, dc_gain_db = 10.54 | row driver_phase_margin, met on the schematic: 94.3809 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_local | mirror_pm_deg = 84.56, mirror_unity_mhz = 351.8, mirror_dc_gain_db = 38.8, servo_pm_deg = 86.63, servo_unity_mhz = 1.649, servo_dc_gain_db = 23.43, pm_deg = 84.56 | row local_loop_phase_margin, met on the schematic: 84.5627 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | startup | op_supply_ma = 6.917, settle_us = 3.51 | row startup, met on the schematic: 3.51002 us (at most 20) at ff_hot_passive_wcs |
+| ss_cold_high | op | x_v = 0.2372, y_v = 0.02466, level_shift_v = 0.2125, dark_ua = 0.1832, sat_margin_v = 0.07381, sat_ccii_ls = 0.4687, sat_ccii_lss = 0.07522, sat_ccii_lsc = 0.4166, sat_ccii_fx = 0.1925, sat_ccii_sx = 0.1107, sat_ccii_pf = 0.5396, sat_ccii_mi = 0.2709, sat_ccii_mcg = 0.09934, sat_ccii_pcg = 0.349, sat_ccii_ir = 0.4847, sat_ccii_pz = 0.5295, sat_ccii_mz = 0.2809, sat_ccii_cz = 0.2015, sat_ccii_sz = 0.1117, sat_ccii_pb = 0.4948, sat_ccii_mb = 0.3153, sat_ccii_fb = 0.4175, sat_ccb_srp = 0.2643, sat_ccb_src = 0.4639, sat_ccb_srd = 0.2149, sat_ccb_vap = 0.2651, sat_ccb_vapc = 0.5699, sat_ccb_mpf = 0.454, sat_ccb_mpfs = 0.5058, sat_ccb_rnm = 0.7574, sat_ccb_rnpd = 0.3776, sat_ccb_rnp = 0.2276, sat_ccb_rnd = 0.3768, sat_ccb_rnt = 0.4354, sat_ccb_mpl = 0.494, sat_ccb_mpls = 0.4, sat_ccb_lsr = 0.4921, sat_ccb_lsrs = 0.07381, sat_ccb_lsrc = 0.3944, sat_ccb_fxr = 0.949, sat_ccb_sxr = 0.1567, sat_ccb_ta = 0.342, sat_ccb_pa = 0.3982, sat_ccb_pb = 0.3533, sat_ccb_la = 0.2373, sat_ccb_lb = 0.2814, sat_ccb_mc = 0.7023, sat_ccb_md = 0.4037 | row x_level, met on the schematic: 0.237152 V (at least 0.2, at most 0.28) at ss_cold_high<br>row saturation_margin, met on the schematic: 0.0738092 V (at least 0) at ss_cold_high |
+| ss_cold_high | input | trim_rin_ohm = 21, code = 12, rin_ohm = 31.5, pm_deg = 64.35, crossing_mhz = 161.2 | row input_resistance, met on the schematic: 31.4991 Ohm (at least 20, at most 40) at ss_cold_high<br>row rcomp_phase_margin, met on the schematic: 64.3472 deg (at least 55) at ss_cold_high |
+| ss_cold_high | ac | trim_rin_ohm = 21, code = 12, zt_dbohm = 68.74, bw_mhz = 156.5 | row bandwidth, met on the schematic: 156.483 MHz (at least 100) at ss_cold_high<br>row transimpedance, met on the schematic: 68.7435 dBOhm (at least 66) at ss_cold_high |
+| ss_cold_high | psr | trim_rin_ohm = 21, code = 12, gain_db = -9.417, x_gain_db = -37.55 | row supply_rejection, missed on the schematic: -9.41749 dB (at most -20) at ss_cold_high |
+| ss_cold_high | noise | trim_rin_ohm = 21, code = 12, in_pa = 15.71 | row noise, met on the schematic: 15.7072 pA/rtHz (at most 20) at ss_cold_high |
+| ss_cold_high | loop_tia | pm_deg = 112.4, unity_mhz = 110, dc_gain_db = 11.12 | row tia_phase_margin, met on the schematic: 112.396 deg (at least 55) at ss_cold_high |
+| ss_cold_high | loop_driver | pm_deg = 84.41, unity_mhz = 689.3, dc_gain_db = 11.38 | row driver_phase_margin, met on the schematic: 84.406 deg (at least 55) at ss_cold_high |
+| ss_cold_high | loop_local | mirror_pm_deg = 69.11, mirror_unity_mhz = 138.1, mirror_dc_gain_db = 31.93, servo_pm_deg = 85.24, servo_unity_mhz = 1.425, servo_dc_gain_db = 27.62, pm_deg = 69.11 | row local_loop_phase_margin, met on the schematic: 69.1148 deg (at least 55) at ss_cold_high |
+| ss_cold_high | startup | op_supply_ma = 3.491, settle_us = 6.197 | row startup, met on the schematic: 6.19722 us (at most 20) at ss_cold_high |
+| ff_hot_low | op | x_v = 0.2497, y_v = 0.06224, level_shift_v = 0.1875, dark_ua = -0.502, sat_margin_v = -0.05646, sat_ccii_ls = 0.2624, sat_ccii_lss = 0.1223, sat_ccii_lsc = 0.04728, sat_ccii_fx = -0.006626, sat_ccii_sx = 0.00248, sat_ccii_pf = 0.204, sat_ccii_mi = 0.1116, sat_ccii_mcg = 0.08854, sat_ccii_pcg = -0.0358, sat_ccii_ir = 0.1718, sat_ccii_pz = 0.1969, sat_ccii_mz = 0.1186, sat_ccii_cz = -0.0005158, sat_ccii_sz = 0.003433, sat_ccii_pb = 0.1837, sat_ccii_mb = 0.1317, sat_ccii_fb = 0.1342, sat_ccb_srp = 0.1669, sat_ccb_src = 0.2, sat_ccb_srd = 0.01149, sat_ccb_vap = 0.1554, sat_ccb_vapc = -0.05646, sat_ccb_mpf = 0.2912, sat_ccb_mpfs = 0.1296, sat_ccb_rnm = 0.6065, sat_ccb_rnpd = 0.1515, sat_ccb_rnp = 0.2763, sat_ccb_rnd = 0.1112, sat_ccb_rnt = 0.2238, sat_ccb_mpl = 0.285, sat_ccb_mpls = 0.01637, sat_ccb_lsr = 0.2385, sat_ccb_lsrs = 0.1257, sat_ccb_lsrc = 0.06839, sat_ccb_fxr = 0.6683, sat_ccb_sxr = 0.01519, sat_ccb_ta = 0.1289, sat_ccb_pa = 0.3099, sat_ccb_pb = 0.2303, sat_ccb_la = 0.01873, sat_ccb_lb = 0.09608, sat_ccb_mc = 0.4831, sat_ccb_md = 0.2257 | row x_level, met on the schematic: 0.249744 V (at least 0.2, at most 0.28) at ff_hot_low<br>row saturation_margin, missed on the schematic: -0.0564583 V (at least 0) at ff_hot_low |
+| ff_hot_low | input | trim_rin_ohm = 22, code = 5, rin_ohm = 31.96, pm_deg = 81.52, crossing_mhz = 213.3 | row input_resistance, met on the schematic: 31.9637 Ohm (at least 20, at most 40) at ff_hot_low<br>row rcomp_phase_margin, met on the schematic: 81.5239 deg (at least 55) at ff_hot_low |
+| ff_hot_low | ac | trim_rin_ohm = 22, code = 5, zt_dbohm = 66.6, bw_mhz = 156.6 | row bandwidth, met on the schematic: 156.641 MHz (at least 100) at ff_hot_low<br>row transimpedance, met on the schematic: 66.6015 dBOhm (at least 66) at ff_hot_low |
+| ff_hot_low | psr | trim_rin_ohm = 22, code = 5, gain_db = -8.999, x_gain_db = -37.99 | row supply_rejection, missed on the schematic: -8.99932 dB (at most -20) at ff_hot_low |
+| ff_hot_low | noise | trim_rin_ohm = 22, code = 5, in_pa = 21.8 | row noise, missed on the schematic: 21.7975 pA/rtHz (at most 20) at ff_hot_low |
+| ff_hot_low | loop_tia | pm_deg = 119.9, unity_mhz = 118.7, dc_gain_db = 10.55 | row tia_phase_margin, met on the schematic: 119.946 deg (at least 55) at ff_hot_low |
+| ff_hot_low | loop_driver | pm_deg = 89.87, unity_mhz = 958.8, dc_gain_db = 10.28 | row driver_phase_margin, met on the schematic: 89.8735 deg (at least 55) at ff_hot_low |
+| ff_hot_low | loop_local | mirror_pm_deg = 77.2, mirror_unity_mhz = 120.3, mirror_dc_gain_db = 19.4, servo_pm_deg = 87.86, servo_unity_mhz = 2.034, servo_dc_gain_db = 22.22, pm_deg = 77.2 | row local_loop_phase_margin, met on the schematic: 77.2 deg (at least 55) at ff_hot_low |
+| ff_hot_low | startup | op_supply_ma = 9.161, settle_us = 6.382 | row startup, met on the schematic: 6.38238 us (at most 20) at ff_hot_low |
+| ss_cold_passive_bcs | op | x_v = 0.2486, y_v = 0.02579, level_shift_v = 0.2228, dark_ua = -5.339, sat_margin_v = -0.01331, sat_ccii_ls = 0.4821, sat_ccii_lss = -0.001296, sat_ccii_lsc = 0.1993, sat_ccii_fx = 0.1733, sat_ccii_sx = 0.1185, sat_ccii_pf = 0.3246, sat_ccii_mi = 0.3336, sat_ccii_mcg = 0.01752, sat_ccii_pcg = 0.2151, sat_ccii_ir = 0.3936, sat_ccii_pz = 0.3004, sat_ccii_mz = 0.3576, sat_ccii_cz = 0.1962, sat_ccii_sz = 0.1201, sat_ccii_pb = 0.2634, sat_ccii_mb = 0.3943, sat_ccii_fb = 0.4224, sat_ccb_srp = 0.2123, sat_ccb_src = 0.2474, sat_ccb_srd = 0.2215, sat_ccb_vap = 0.2135, sat_ccb_vapc = 0.3514, sat_ccb_mpf = 0.4525, sat_ccb_mpfs = 0.2811, sat_ccb_rnm = 0.5113, sat_ccb_rnpd = 0.3796, sat_ccb_rnp = -0.01331, sat_ccb_rnd = 0.3771, sat_ccb_rnt = 0.4356, sat_ccb_mpl = 0.492, sat_ccb_mpls = 0.1834, sat_ccb_lsr = 0.5058, sat_ccb_lsrs = -0.002734, sat_ccb_lsrc = 0.1769, sat_ccb_fxr = 0.699, sat_ccb_sxr = 0.1615, sat_ccb_ta = 0.1064, sat_ccb_pa = 0.3552, sat_ccb_pb = 0.3249, sat_ccb_la = 0.2577, sat_ccb_lb = 0.2874, sat_ccb_mc = 0.4285, sat_ccb_md = 0.4168 | row x_level, met on the schematic: 0.248573 V (at least 0.2, at most 0.28) at ss_cold_passive_bcs<br>row saturation_margin, missed on the schematic: -0.0133136 V (at least 0) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | input | trim_rin_ohm = 23, code = 8, rin_ohm = 34.17, pm_deg = 72.19, crossing_mhz = 188 | row input_resistance, met on the schematic: 34.1684 Ohm (at least 20, at most 40) at ss_cold_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 72.1932 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | ac | trim_rin_ohm = 23, code = 8, zt_dbohm = 66.74, bw_mhz = 165.5 | row bandwidth, met on the schematic: 165.522 MHz (at least 100) at ss_cold_passive_bcs<br>row transimpedance, met on the schematic: 66.7368 dBOhm (at least 66) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | psr | trim_rin_ohm = 23, code = 8, gain_db = -10.15, x_gain_db = -35.93 | row supply_rejection, missed on the schematic: -10.148 dB (at most -20) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | noise | trim_rin_ohm = 23, code = 8, in_pa = 16.54 | row noise, met on the schematic: 16.5433 pA/rtHz (at most 20) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_tia | pm_deg = 114.5, unity_mhz = 118.5, dc_gain_db = 10.74 | row tia_phase_margin, met on the schematic: 114.462 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_driver | pm_deg = 84.43, unity_mhz = 814.7, dc_gain_db = 11.3 | row driver_phase_margin, met on the schematic: 84.4251 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_local | mirror_pm_deg = 68.25, mirror_unity_mhz = 142.1, mirror_dc_gain_db = 29.34, servo_pm_deg = 86.43, servo_unity_mhz = 1.822, servo_dc_gain_db = 26.51, pm_deg = 68.25 | row local_loop_phase_margin, met on the schematic: 68.2451 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | startup | op_supply_ma = 4.048, settle_us = 5.63 | row startup, met on the schematic: 5.62998 us (at most 20) at ss_cold_passive_bcs |
+| ss_hot_passive_bcs | op | x_v = 0.2864, y_v = 0.05558, level_shift_v = 0.2308, dark_ua = -10.27, sat_margin_v = -0.02579, sat_ccii_ls = 0.3994, sat_ccii_lss = 0.03933, sat_ccii_lsc = 0.01098, sat_ccii_fx = 0.03841, sat_ccii_sx = 0.0517, sat_ccii_pf = 0.1737, sat_ccii_mi = 0.2493, sat_ccii_mcg = 0.01642, sat_ccii_pcg = 0.01773, sat_ccii_ir = 0.1989, sat_ccii_pz = 0.1507, sat_ccii_mz = 0.272, sat_ccii_cz = 0.05993, sat_ccii_sz = 0.05359, sat_ccii_pb = 0.1045, sat_ccii_mb = 0.3178, sat_ccii_fb = 0.2826, sat_ccb_srp = 0.1412, sat_ccb_src = 0.1518, sat_ccb_srd = 0.09778, sat_ccb_vap = 0.1363, sat_ccb_vapc = -0.001124, sat_ccb_mpf = 0.3774, sat_ccb_mpfs = 0.09491, sat_ccb_rnm = 0.5191, sat_ccb_rnpd = 0.2448, sat_ccb_rnp = 0.06851, sat_ccb_rnd = 0.2369, sat_ccb_rnt = 0.3379, sat_ccb_mpl = 0.4103, sat_ccb_mpls = -0.02579, sat_ccb_lsr = 0.392, sat_ccb_lsrs = 0.04134, sat_ccb_lsrc = 0.01722, sat_ccb_fxr = 0.6223, sat_ccb_sxr = 0.0767, sat_ccb_ta = 0.008185, sat_ccb_pa = 0.343, sat_ccb_pb = 0.2711, sat_ccb_la = 0.1133, sat_ccb_lb = 0.1835, sat_ccb_mc = 0.3875, sat_ccb_md = 0.321 | row x_level, missed on the schematic: 0.28643 V (at least 0.2, at most 0.28) at ss_hot_passive_bcs<br>row saturation_margin, missed on the schematic: -0.0257911 V (at least 0) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | input | trim_rin_ohm = 23, code = 8, rin_ohm = 30.2, pm_deg = 79.1, crossing_mhz = 199.6 | row input_resistance, met on the schematic: 30.1991 Ohm (at least 20, at most 40) at ss_hot_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 79.1045 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | ac | trim_rin_ohm = 23, code = 8, zt_dbohm = 67.04, bw_mhz = 152.5 | row bandwidth, met on the schematic: 152.452 MHz (at least 100) at ss_hot_passive_bcs<br>row transimpedance, met on the schematic: 67.0388 dBOhm (at least 66) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | psr | trim_rin_ohm = 23, code = 8, gain_db = -7.465, x_gain_db = -34.49 | row supply_rejection, missed on the schematic: -7.46489 dB (at most -20) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | noise | trim_rin_ohm = 23, code = 8, in_pa = 21.34 | row noise, missed on the schematic: 21.3446 pA/rtHz (at most 20) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_tia | pm_deg = 119.1, unity_mhz = 125.4, dc_gain_db = 10.83 | row tia_phase_margin, met on the schematic: 119.092 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_driver | pm_deg = 87.82, unity_mhz = 959.3, dc_gain_db = 10.71 | row driver_phase_margin, met on the schematic: 87.8241 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_local | mirror_pm_deg = 75.12, mirror_unity_mhz = 116.2, mirror_dc_gain_db = 21.78, servo_pm_deg = 87.34, servo_unity_mhz = 1.777, servo_dc_gain_db = 23.96, pm_deg = 75.12 | row local_loop_phase_margin, met on the schematic: 75.1241 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | startup | op_supply_ma = 7.901, settle_us = 6.467 | row startup, met on the schematic: 6.46732 us (at most 20) at ss_hot_passive_bcs |
+| ff_cold_passive_wcs | op | x_v = 0.1982, y_v = 0.02966, level_shift_v = 0.1685, dark_ua = 2.199, sat_margin_v = 0.06129, sat_ccii_ls = 0.3317, sat_ccii_lss = 0.1505, sat_ccii_lsc = 0.4642, sat_ccii_fx = 0.1438, sat_ccii_sx = 0.06129, sat_ccii_pf = 0.5855, sat_ccii_mi = 0.1433, sat_ccii_mcg = 0.1398, sat_ccii_pcg = 0.3411, sat_ccii_ir = 0.4279, sat_ccii_pz = 0.5841, sat_ccii_mz = 0.1446, sat_ccii_cz = 0.1444, sat_ccii_sz = 0.0619, sat_ccii_pb = 0.5743, sat_ccii_mb = 0.1543, sat_ccii_fb = 0.2791, sat_ccb_srp = 0.2171, sat_ccb_src = 0.5806, sat_ccb_srd = 0.129, sat_ccb_vap = 0.2171, sat_ccb_vapc = 0.5863, sat_ccb_mpf = 0.3694, sat_ccb_mpfs = 0.5452, sat_ccb_rnm = 0.8435, sat_ccb_rnpd = 0.2856, sat_ccb_rnp = 0.429, sat_ccb_rnd = 0.2539, sat_ccb_rnt = 0.3256, sat_ccb_mpl = 0.3733, sat_ccb_mpls = 0.4512, sat_ccb_lsr = 0.3399, sat_ccb_lsrs = 0.1501, sat_ccb_lsrc = 0.4558, sat_ccb_fxr = 0.9974, sat_ccb_sxr = 0.095, sat_ccb_ta = 0.4609, sat_ccb_pa = 0.366, sat_ccb_pb = 0.3104, sat_ccb_la = 0.1395, sat_ccb_lb = 0.1939, sat_ccb_mc = 0.803, sat_ccb_md = 0.306 | row x_level, missed on the schematic: 0.198176 V (at least 0.2, at most 0.28) at ff_cold_passive_wcs<br>row saturation_margin, met on the schematic: 0.061289 V (at least 0) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | input | trim_rin_ohm = 21.5, code = 8, rin_ohm = 29.84, pm_deg = 65.12, crossing_mhz = 171.6 | row input_resistance, met on the schematic: 29.8398 Ohm (at least 20, at most 40) at ff_cold_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 65.1244 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | ac | trim_rin_ohm = 21.5, code = 8, zt_dbohm = 68.81, bw_mhz = 162.2 | row bandwidth, met on the schematic: 162.152 MHz (at least 100) at ff_cold_passive_wcs<br>row transimpedance, met on the schematic: 68.8068 dBOhm (at least 66) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | psr | trim_rin_ohm = 21.5, code = 8, gain_db = -9.53, x_gain_db = -37.85 | row supply_rejection, missed on the schematic: -9.53003 dB (at most -20) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | noise | trim_rin_ohm = 21.5, code = 8, in_pa = 15.95 | row noise, met on the schematic: 15.9547 pA/rtHz (at most 20) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_tia | pm_deg = 112.1, unity_mhz = 111.2, dc_gain_db = 11.08 | row tia_phase_margin, met on the schematic: 112.075 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_driver | pm_deg = 86.44, unity_mhz = 702.1, dc_gain_db = 10.92 | row driver_phase_margin, met on the schematic: 86.4363 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_local | mirror_pm_deg = 68.62, mirror_unity_mhz = 137.9, mirror_dc_gain_db = 31.38, servo_pm_deg = 83.65, servo_unity_mhz = 1.678, servo_dc_gain_db = 27.72, pm_deg = 68.62 | row local_loop_phase_margin, met on the schematic: 68.6152 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | startup | op_supply_ma = 4.202, settle_us = 5.329 | row startup, met on the schematic: 5.32943 us (at most 20) at ff_cold_passive_wcs |
+| ff_hot_passive_wcs | op | x_v = 0.2318, y_v = 0.05998, level_shift_v = 0.1718, dark_ua = 7.387, sat_margin_v = -0.01076, sat_ccii_ls = 0.2391, sat_ccii_lss = 0.2343, sat_ccii_lsc = 0.2599, sat_ccii_fx = 0.01912, sat_ccii_sx = -0.008238, sat_ccii_pf = 0.4136, sat_ccii_mi = 0.004022, sat_ccii_mcg = 0.2343, sat_ccii_pcg = 0.02839, sat_ccii_ir = 0.3222, sat_ccii_pz = 0.4213, sat_ccii_mz = -0.003482, sat_ccii_cz = 0.01102, sat_ccii_sz = -0.008238, sat_ccii_pb = 0.415, sat_ccii_mb = 0.002789, sat_ccii_fb = 0.1265, sat_ccb_srp = 0.1909, sat_ccb_src = 0.465, sat_ccb_srd = 0.001287, sat_ccb_vap = 0.1882, sat_ccb_vapc = 0.2084, sat_ccb_mpf = 0.2916, sat_ccb_mpfs = 0.3518, sat_ccb_rnm = 0.8606, sat_ccb_rnpd = 0.1463, sat_ccb_rnp = 0.5302, sat_ccb_rnd = 0.106, sat_ccb_rnt = 0.2182, sat_ccb_mpl = 0.2865, sat_ccb_mpls = 0.2239, sat_ccb_lsr = 0.215, sat_ccb_lsrs = 0.2367, sat_ccb_lsrc = 0.2815, sat_ccb_fxr = 0.9266, sat_ccb_sxr = 0.008654, sat_ccb_ta = 0.3822, sat_ccb_pa = 0.3598, sat_ccb_pb = 0.26, sat_ccb_la = -0.01076, sat_ccb_lb = 0.0862, sat_ccb_mc = 0.7756, sat_ccb_md = 0.2046 | row x_level, met on the schematic: 0.231819 V (at least 0.2, at most 0.28) at ff_hot_passive_wcs<br>row saturation_margin, missed on the schematic: -0.0107566 V (at least 0) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | input | trim_rin_ohm = 21.5, code = 8, rin_ohm = 24.82, pm_deg = 71.02, crossing_mhz = 181.7 | row input_resistance, met on the schematic: 24.8173 Ohm (at least 20, at most 40) at ff_hot_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 71.0194 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | ac | trim_rin_ohm = 21.5, code = 8, zt_dbohm = 68.68, bw_mhz = 156.3 | row bandwidth, met on the schematic: 156.279 MHz (at least 100) at ff_hot_passive_wcs<br>row transimpedance, met on the schematic: 68.684 dBOhm (at least 66) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | psr | trim_rin_ohm = 21.5, code = 8, gain_db = -8.347, x_gain_db = -38.07 | row supply_rejection, missed on the schematic: -8.3466 dB (at most -20) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | noise | trim_rin_ohm = 21.5, code = 8, in_pa = 20.46 | row noise, missed on the schematic: 20.4622 pA/rtHz (at most 20) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_tia | pm_deg = 118.5, unity_mhz = 107.8, dc_gain_db = 10 | row tia_phase_margin, met on the schematic: 118.477 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_driver | pm_deg = 89.82, unity_mhz = 818.2, dc_gain_db = 10.48 | row driver_phase_margin, met on the schematic: 89.8193 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_local | mirror_pm_deg = 71.32, mirror_unity_mhz = 119.6, mirror_dc_gain_db = 24.4, servo_pm_deg = 88.67, servo_unity_mhz = 1.473, servo_dc_gain_db = 20.34, pm_deg = 71.32 | row local_loop_phase_margin, met on the schematic: 71.3242 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | startup | op_supply_ma = 7.754, settle_us = 7.982 | row startup, met on the schematic: 7.98178 us (at most 20) at ff_hot_passive_wcs |

@@ -7,47 +7,47 @@ The verdicts are signoff sim's own lines, quoted as it printed them.
 
 ## tt
 
-200 samples measured, 0 failed to run. Re(Zin) 25.2 to 27.7 Ohm (mean 26.5, sigma 0.61); input-loop margin at least 57.1 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 25.2 to 28.0 Ohm (mean 26.6, sigma 0.60); input-loop margin at least 65.3 deg; 0 samples at code 0 or 15.
 
-Codes: 6: 11, 7: 51, 8: 93, 9: 40, 10: 5.
+Codes: 6: 2, 7: 22, 8: 73, 9: 76, 10: 24, 11: 3.
 
 The three lowest and three highest samples:
 
 | sample | code | Re(Zin) Ohm |
 | --- | --- | --- |
-| 60 | 10 | 25.2 |
-| 187 | 8 | 25.4 |
-| 185 | 8 | 25.4 |
-| 164 | 7 | 27.6 |
-| 45 | 7 | 27.7 |
-| 3 | 6 | 27.7 |
+| 69 | 9 | 25.2 |
+| 120 | 9 | 25.2 |
+| 126 | 10 | 25.3 |
+| 41 | 8 | 27.8 |
+| 121 | 9 | 27.8 |
+| 150 | 7 | 28.0 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 26.1694 Ohm (at least 20, at most 40) at tt
-    row input_resistance_mismatch, met on the schematic: 25.2109 Ohm (at least 20, at most 40) at tt sample 60; 200 values from 25.211 to 27.702
-    row rcomp_phase_margin, met on the schematic: 59.3146 deg (at least 55) at tt
+    row input_resistance, met on the schematic: 27.4474 Ohm (at least 20, at most 40) at tt
+    row input_resistance_mismatch, met on the schematic: 25.1991 Ohm (at least 20, at most 40) at tt sample 69; 200 values from 25.199 to 28.015
+    row rcomp_phase_margin, met on the schematic: 69.0186 deg (at least 55) at tt
 
 ## ss_cold
 
-200 samples measured, 0 failed to run. Re(Zin) 29.9 to 37.2 Ohm (mean 33.3, sigma 1.40); input-loop margin at least 54.5 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 30.9 to 50.6 Ohm (mean 35.3, sigma 2.14); input-loop margin at least 62.6 deg; 2 samples at code 0 or 15.
 
-Codes: 8: 2, 9: 14, 10: 57, 11: 78, 12: 41, 13: 8.
+Codes: 8: 1, 9: 3, 10: 21, 11: 60, 12: 72, 13: 34, 14: 7, 15: 2.
 
 The three lowest and three highest samples:
 
 | sample | code | Re(Zin) Ohm |
 | --- | --- | --- |
-| 86 | 9 | 29.9 |
-| 50 | 10 | 30.2 |
-| 171 | 9 | 30.2 |
-| 28 | 11 | 36.8 |
-| 122 | 12 | 36.9 |
-| 115 | 12 | 37.2 |
+| 76 | 12 | 30.9 |
+| 185 | 12 | 31.8 |
+| 62 | 11 | 31.9 |
+| 153 | 14 | 41.0 |
+| 161 | 12 | 41.3 |
+| 136 | 10 | 50.6 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 32.7121 Ohm (at least 20, at most 40) at ss_cold
-    row input_resistance_mismatch, met on the schematic: 37.1549 Ohm (at least 20, at most 40) at ss_cold sample 115; 200 values from 29.855 to 37.155
-    row rcomp_phase_margin, met on the schematic: 56.4411 deg (at least 55) at ss_cold
+    row input_resistance, met on the schematic: 33.895 Ohm (at least 20, at most 40) at ss_cold
+    row input_resistance_mismatch, missed on the schematic: 50.6386 Ohm (at least 20, at most 40) at ss_cold sample 136; 200 values from 30.876 to 50.639, 3 outside
+    row rcomp_phase_margin, met on the schematic: 65.2669 deg (at least 55) at ss_cold
 
