@@ -51,16 +51,16 @@ xrir sir vss vss rppd w=1u l=9.5u b=0
 * Z: twin of the fold source and mcg's source, copy, and sink twin
 * The twin carries 2 (xpf + xpcg), the copy 2 xmi and the sink twin 2 (xsx + xir), so
 * only twice the photocurrent is left in Z. m sits at Z's level, so every pair sees
-* matched drains. The sink twin has a quarter unit more, which takes out the few uA that
+* matched drains. The sink twin has 0.15 of a unit more, which takes out the few uA that
 * the twin and copy leave at the fast corners. Its resistor is half a unit wider, because
-* the quarter unit's piece of it would be narrower than the kit allows.
+* that piece of it would be narrower than the kit allows.
 xrpz vdd spz vss rppd w=64u l=28u b=0
 xpz z pf spz vdd sg13_lv_pmos w=1177.6u l=0.3u ng=64
 xmz z gl smz vss sg13_lv_nmos w=94u l=0.3u ng=20
 xrmz smz vss vss rppd w=20u l=20u b=0
 * at the follower's density, so dz sits at X
 xcz z gf dz vss sg13_lv_nmos w=1495u l=0.5u ng=72
-xsz dz nsf ssz vss sg13_lv_nmos w=1898.75u l=0.5u ng=54
+xsz dz nsf ssz vss sg13_lv_nmos w=1895.25u l=0.5u ng=54
 xrsz ssz vss vss rppd w=54.5u l=9.5u b=0
 
 * ZB: twin at kb = 0.4 plus one unit, copy, and the fold into the string

@@ -36,6 +36,7 @@ ROWS = (
     ("driver_phase_margin", "driver loop phase margin", "", "deg", 0),
     ("local_loop_phase_margin", "mirror loop and level-shift servo phase margin", "the worse of the two", "deg", 0),
     ("x_level", "in (X) in the dark", "mid code", "V", 3),
+    ("dark_current", "dark current from the conveyor into the TIA", "mid code, 20 mismatch samples", "uA", 1),
     ("model_bandwidth", "model bandwidth error", "model against transistors, same corner and code", "%", 1),
     ("compression", "1 dB compression", "DC sweep of photocurrent, 1 uA steps", "uA", 0),
 )

@@ -2,14 +2,15 @@
 
 rebcon is the optical receiver front end of an infrared data-link chip, delivered as a hard macro for IHP SG13G2. It takes the current of a photodiode of about 10 pF and drives a limiting amplifier of 0.5 pF with 2 kOhm (66 dBOhm) of transimpedance and more than 100 MHz of bandwidth, from one supply of 1.08 to 1.32 V over -40 to 105 C. It needs no clock and holds no logic. A 4-bit code on static pins, chosen once per die at test, sets its input resistance.
 
-The photodiode drives a class-II current conveyor, not a gain stage. The conveyor holds the diode's node near 0.25 V through an input resistance of 20 to 40 Ohm and copies the diode current, twice over, into a small shunt-feedback TIA. A dummy copy runs into a trimmed polysilicon string (Rcomp) whose tap feeds the conveyor's Y input, and that positive feedback lowers the input resistance from the follower's own 1/gm of about 75 Ohm. An inverting driver behind the TIA sets the polarity (more light, higher output) and drives the load.
+The photodiode drives a class-II current conveyor, not a gain stage. The conveyor holds the diode's node near 0.24 V through an input resistance of 20 to 40 Ohm and copies the diode current, twice over, into a small shunt-feedback TIA. The copy is made by NMOS devices referred to ground, and every constant PMOS source whose current reaches the TIA has a matched twin that removes the same current again, so the conveyor sends almost no current into the TIA in the dark. A dummy copy runs into a trimmed polysilicon string (Rcomp) whose tap feeds the conveyor's Y input, and that positive feedback lowers the input resistance from the follower's own 1/gm of about 80 Ohm. An inverting driver behind the TIA sets the polarity (more light, higher output) and drives the load.
 
 ## Block diagram
 
 ```
  photodiode          +------------------ ccii ------------------+
- (off chip)    in    | X  NMOS follower                       Z |--- 2 Ix ---> tia ---> driver ---> out
+ (off chip)    in    | X  NMOS follower, folded at m          Z |--- 2 Ix ---> tia ---> driver ---> out
   ------------------>| Y  PMOS level shifter                  ZB |--- 0.4 Ix --+  (CS, Rf)  (CS, R2f/R2)
+                     |    NMOS mirror, PMOS sources and twins   |              |
                      +------------------------------------------+              |
                         ^ Y                                                    v
                         +----------------- tap ------------------ rcomp: 16 taps, 94 to 182 Ohm
@@ -21,7 +22,7 @@ The photodiode drives a class-II current conveyor, not a gain stage. The conveyo
 
 | port | direction | function |
 | --- | --- | --- |
-| in | analog input | photodiode cathode (anode on vss); about 0.23 to 0.30 V in the dark |
+| in | analog input | photodiode cathode (anode on vss); about 0.21 to 0.27 V in the dark |
 | out | analog output | to the limiting amplifier; rises with light; see the electrical table for its dark level |
 | trim3..trim0 | static digital inputs | Rcomp code, trim3 the MSB, at vss or vdd levels, from the chip's fuse block |
 | vdd | supply | 1.08 to 1.32 V |
@@ -49,8 +50,8 @@ The code is chosen once per die, at 27 C and 1.2 V, and then holds at every supp
 | force | +50 uA, then -50 uA into `in` (the dark point lies between them) |
 | read | V(in) at each current, with 50 uV resolution; the chord resistance is the difference over 100 uA |
 | search | successive approximation from code 8: a bit is kept while the chord is still above the target, since a higher code gives a lower resistance; then the closer of the final code and the next one up is kept |
-| target | 25 Ohm chord, which lands Re(Zin) at 10 MHz near 26 Ohm at tt and inside 20 to 40 Ohm at every corner |
-| resolution | one code moves the tap by 5.9 Ohm and Re(Zin) at 10 MHz by 1.9 to 2.3 Ohm (runs/codes.md); the reading resolves 0.5 Ohm |
+| target | 22 Ohm chord, which lands Re(Zin) at 10 MHz near 27 Ohm at tt and inside 20 to 40 Ohm at every corner |
+| resolution | one code moves the tap by 5.9 Ohm and Re(Zin) at 10 MHz by 1.6 to 2.2 Ohm (runs/codes.md); the reading resolves 0.5 Ohm |
 | time | at most five codes, ten readings; after each forced step V(in) settles within 50 uV in 0.86 us (trim_settle, tt, core extracted, 2026-12-24), so each reading needs about 1 us of settling |
 
 Over 200 mismatch samples the search chose codes 6 to 10 (93 of them code 8), well clear of both ends of the range (the histogram below, from the `make plots` run of 2026-12-24 on the schematic, the same as runs/mismatch.md at tt).
