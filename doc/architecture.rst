@@ -95,14 +95,61 @@ The budget of the second revision is referred to the photodiode at the macro's
 output and 6 dB under the specification's row. X may carry at most -60 dB at 100 MHz
 (its ripple reaches the TIA through the photodiode's 10 pF), the conveyor's currents into
 Z at most 3.7 uA/V referred to X, and the TIA and the driver at most -40 dB each on
-their own supply pins. Noise is budgeted at ff_hot at 17 pA/rtHz. The measured column
-below is filled from the sign-off run named in the README's results.
+their own supply pins. Noise is budgeted at ff_hot at 17 pA/rtHz.
 
-MEASURED_TABLE
+The measured column comes from ``signoff run signoff/rebcon.toml`` on 2026-12-24 with ccii
+and rcomp as extracted and the other cells as schematics, unless it names another run.
 
-The tester's target moved from 25 to 22 Ohm. The chord at 27 C and 1.2 V reads 4 to
-5 Ohm below the 10 MHz value at tt, and the slow cold corner drifts about 13 Ohm above
-it, so 22 Ohm centres the trimmed spread in the 20 to 40 Ohm window.
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - budget
+     - measured
+   * - supply to X at 100 MHz
+     - at most -60 dB
+     - -34 to -41 dB (``psr.x_gain_db``), not met
+   * - conveyor currents into Z, TIA and driver paths
+     - 3.7 uA/V referred to X; -40 dB on each own pin
+     - supply path by path in ``runs/psr_paths.md`` (``make psr-paths``); the TIA and the
+       driver give -26 to -31 dB at 100 MHz, not met
+   * - supply rejection, 1 to 100 MHz
+     - -26 dB at every corner
+     - -10.9 (ff_cold) to -5.8 dB (ss_hot), not met
+   * - noise at 50 MHz
+     - 17 pA/rtHz at ff_hot
+     - 22.0 pA/rtHz at ff_hot, 20.1 at ss_hot, 18.6 at tt (``noise`` bench); breakdown by
+       device in the recorded noise contributions at ff_hot
+   * - dark current into the TIA
+     - under 20 uA at every corner and over 20 samples
+     - -19.5 to +15.8 uA over the five corners and 20 samples (``op`` bench)
+   * - saturation margin, every conveyor device
+     - at least 50 mV at every corner
+     - at least 1.7 mV (ff_hot) and 2.3 mV (ss_cold), 9 to 68 mV at the other corners; the
+       50 mV target is not reached
+   * - X level
+     - a window of 80 mV, 0.20 to 0.28 V
+     - 0.209 (ff_cold) to 0.268 V (ss_hot)
+   * - mirror loop phase margin
+     - 60 degrees at the worst corner
+     - 67.2 degrees at ss_cold (``loop_local``, the worse of the mirror loop and the servo)
+   * - input loop (Rcomp) phase margin
+     - 58 degrees at the worst code and corner
+     - 70.9 degrees at the trimmed code (ss_cold); at least 60.3 degrees at every code in
+       the recorded 16-code sweep (schematic)
+   * - power at tt
+     - at most 7 mW
+     - 6.82 mW (``power`` bench)
+   * - trim range
+     - process spread and mismatch inside the codes, Re(Zin) positive at every code
+     - taps from 94 to 182 Ohm in 5.9 Ohm steps; the tester's codes and the spread of 200
+       samples are in the recorded mismatch run; Re(Zin) positive at every code and corner
+       in the 16-code sweep
+
+The tester's target moved from 25 to 20.5 Ohm. The chord at 27 C and 1.2 V reads about
+6 Ohm below the 10 MHz value at tt, and the slow cold corner drifts about 14 Ohm above
+it, so 20.5 Ohm keeps the trimmed spread, mismatch samples included, inside the 20 to
+40 Ohm window (24.7 to 38.7 Ohm in the sign-off run).
 
 History
 -------

@@ -247,10 +247,10 @@ the Z sink twin carries a quarter unit more.
        about 110 MHz and the Rcomp path loses 37 to 43 degrees at 100 MHz.
      - blocks bandwidth and rcomp_phase_margin
      - The mirror devices are 0.3 um long with 0.1 to 0.2 V of degeneration and no
-       capacitor on their gates. The loop crosses at 105 to 160 MHz with 65 to 74 degrees,
-       the bandwidth is 142 to 185 MHz and the Rcomp loop's margin 66 to 78 degrees on the
-       schematic. The 1 GHz mirror was not reached, so the twins cancel poorly near
-       100 MHz (V13).
+       capacitor on their gates. The loop crosses at 105 to 160 MHz (scratch ``loop_local`` runs,
+       schematic); in the sign-off run its margin is at least 67.2 degrees, the bandwidth
+       116 to 155 MHz and the Rcomp loop's margin 70.9 to 83.5 degrees. The 1 GHz mirror
+       was not reached, so the twins cancel poorly near 100 MHz (V13).
      - ``bandwidth``; ``rcomp_phase_margin``; ``local_loop_phase_margin`` (``loop_local``)
    * - V9
      - The loop's PMOS source on the pf line, with its 0.3 V drop, sits in triode at
@@ -258,14 +258,14 @@ the Z sink twin carries a quarter unit more.
      - blocks supply rejection
      - The unit's drop was cut to about 0.2 V at tt and the mirror gates sit lower, so the
        source is saturated at every corner. It stays a pf unit, because its twin at Z must
-       match it. Its margin at ff_hot is about 10 mV.
+       match it. Its margin at ff_hot is about 10 mV (scratch ``op`` runs).
      - ``saturation_margin`` (the op bench replays xpcg); ``dark_current``
    * - V10
      - With an NMOS threshold of 0.35 to 0.45 V, g would sit at 0.73 to 0.87 V and leave
        the level shifter's source no room at 1.08 V.
      - blocks the input rows and start-up
-     - The simulated follower Vgs is 0.25 to 0.36 V, so g sits at 0.46 to 0.60 V. X is
-       held at 0.21 to 0.27 V, the level shifter's source is a long device under a small
+     - The simulated follower Vgs is 0.25 to 0.36 V, so g sits at 0.46 to 0.60 V
+       (scratch ``op`` runs). X is held at 0.21 to 0.27 V, the level shifter's source is a long device under a small
        cascode whose gate follows vdd, and every device of that branch is saturated.
      - ``saturation_margin``; ``x_level``; ``startup``
    * - V11
@@ -288,28 +288,29 @@ the Z sink twin carries a quarter unit more.
        source's capacitance injects into m, the level shifter's source into g, and ZB
        ripple reaches X through Y with a weight of 0.71: the sum misses -20 dB.
      - blocks supply rejection
-     - Not fixed. Supply rejection is -5.8 to -11.9 dB on the schematic. The supply paths
-       are recorded block by block; the analysis is in Design failures.
+     - Not fixed. Supply rejection is -10.9 to -5.8 dB in the sign-off run. The supply
+       paths are recorded block by block; the analysis is in Design failures.
      - ``supply_rejection`` (pending); ``psr.x_gain_db``; ``make psr-paths``
    * - V14
      - Three pairs at 1% each give a sigma of 23 uA of dark current, about 49 uA at the
        worst of 20 seeds.
      - medium: dark current and output swing
      - The pairs take their ratios from rppd drops, and m sits at Z's level so the drains
-       match. Over 20 samples the dark current spans -13.6 to +11.9 uA on the schematic.
+       match. Over 20 samples at each corner the dark current spans -19.5 to +15.8 uA in the
+       sign-off run.
      - ``dark_current`` (own row, 20 samples at every corner)
    * - V15
      - The noise budget leaves out the loop's source and underrates the fold source and
        the Z side: 17.4 pA against 17.
      - low
-     - Measured, not met at the hot corners: 20.0 at ss_hot and 21.8 pA/rtHz at ff_hot on
-       the schematic. The contributions are recorded by device.
+     - Measured, not met at the hot corners: 20.1 at ss_hot and 22.0 pA/rtHz at ff_hot in
+       the sign-off run. The contributions are recorded by device.
      - ``noise`` (pending); ``make noise-contrib``
    * - V16
      - The branch currents add up to 7.1 mW before the loop's current and the generators.
      - medium: power
-     - The loop's current is four pf units (about 0.1 mA at tt); the macro draws 6.9 mW at
-       tt on the schematic.
+     - The loop's current is four pf units (about 0.1 mA at tt); the macro draws 6.82 mW at
+       tt in the sign-off run.
      - ``power``
    * - R15
      - The budget mixed references and let X alone spend the limit.
@@ -321,8 +322,7 @@ the Z sink twin carries a quarter unit more.
      - The TIA's and driver's own supply paths were left out of the budget.
      - blocks supply rejection
      - The sink cascodes of their loads were in triode at ss_hot; their line was lowered.
-       Their own paths now read -34 to -41 dB at 1 MHz and -26 to -31 dB at 100 MHz, short
-       of the -40 dB line.
+       Their own paths stay short of the -40 dB line at 100 MHz (recorded supply paths).
      - ``make psr-paths``
    * - R17
      - A diode-connected NMOS mirror input puts X at 0.85 V or more at ss_cold.
@@ -340,6 +340,6 @@ the Z sink twin carries a quarter unit more.
      - A lower X current with more Rcomp gain breaks the trim range, the input loop and
        the string's noise.
      - blocks input resistance and noise
-     - The follower keeps about 0.6 mA at tt (1/gm near 80 Ohm); the tester's codes fall
-       at 4 to 11 over the corners.
+     - The follower keeps about 0.6 mA at tt (1/gm near 80 Ohm); every code keeps Re(Zin)
+       positive in the recorded 16-code sweep.
      - ``make codes``; ``rcomp_phase_margin``; ``noise``

@@ -52,9 +52,9 @@ The code is chosen once per die, at 27 C and 1.2 V, and then holds at every supp
 | search | successive approximation from code 8: a bit is kept while the chord is still above the target, since a higher code gives a lower resistance; then the closer of the final code and the next one up is kept |
 | target | 22 Ohm chord, which lands Re(Zin) at 10 MHz near 27 Ohm at tt and inside 20 to 40 Ohm at every corner |
 | resolution | one code moves the tap by 5.9 Ohm and Re(Zin) at 10 MHz by 1.6 to 2.2 Ohm (runs/codes.md); the reading resolves 0.5 Ohm |
-| time | at most five codes, ten readings; after each forced step V(in) settles within 50 uV in 0.86 us (trim_settle, tt, core extracted, 2026-12-24), so each reading needs about 1 us of settling |
+| time | at most five codes, ten readings; after each forced step V(in) settles within 50 uV in 0.23 us (trim_settle, tt, core extracted, 2026-12-24), so each reading needs about 0.3 us of settling |
 
-Over 200 mismatch samples the search chose codes 6 to 10 (93 of them code 8), well clear of both ends of the range (the histogram below, from the `make plots` run of 2026-12-24 on the schematic, the same as runs/mismatch.md at tt).
+Over 200 mismatch samples at tt the search chose codes 7 to 11 (74 each at codes 9 and 10), clear of both ends of the range (the histogram below and runs/mismatch.md, both on the schematic). At ss_cold the codes run from 9 to 15 and 8 of the 200 samples sit at code 15, so the range has no spare code at that corner's upper end; see the pending list.
 
 ## Electrical characteristics
 
@@ -65,30 +65,31 @@ From `signoff run signoff/rebcon.toml`, made on 2026-12-24: min and max over the
 
 | parameter | conditions | min | typ | max | unit | from |
 | --- | --- | --- | --- | --- | --- | --- |
-| transimpedance | 10 MHz, 10 pF photodiode, 0.5 pF load | 67.6 | 69.1 | 69.5 | dBOhm | transistors, core extracted |
-| -3 dB bandwidth | against 10 MHz | 180 | 224 | 249 | MHz | transistors, core extracted |
-| input resistance, trimmed | Re(Zin) at 10 MHz | 24.9 | 26.1 | 32.6 | Ohm | transistors, core extracted |
-| input resistance, 20 mismatch samples | each trimmed on its own | 23.9 |  | 35.1 | Ohm | transistors, core extracted |
-| input-referred noise current | 50 MHz | 17.5 | 20.1 | 23.5 | pA/rtHz | transistors, core extracted |
-| supply to output gain | largest from 1 to 100 MHz | -3.1 | -0.5 | 2.0 | dB | transistors, core extracted |
-| power | dark, tt only | 5.94 | 5.94 | 5.94 | mW | transistors, core extracted |
-| eye opening | 155 Mb/s PRBS-7, 10 to 60 uA, tt only | 86.5 | 86.5 | 86.5 | % | transistors, core extracted |
+| transimpedance | 10 MHz, 10 pF photodiode, 0.5 pF load | 66.9 | 68.1 | 68.9 | dBOhm | transistors, core extracted |
+| -3 dB bandwidth | against 10 MHz | 116 | 140 | 155 | MHz | transistors, core extracted |
+| input resistance, trimmed | Re(Zin) at 10 MHz | 26.1 | 26.2 | 34.8 | Ohm | transistors, core extracted |
+| input resistance, 20 mismatch samples | each trimmed on its own | 24.7 |  | 38.7 | Ohm | transistors, core extracted |
+| input-referred noise current | 50 MHz | 15.6 | 18.6 | 22.0 | pA/rtHz | transistors, core extracted |
+| supply to output gain | largest from 1 to 100 MHz | -10.9 | -8.5 | -5.8 | dB | transistors, core extracted |
+| power | dark, tt only | 6.82 | 6.82 | 6.82 | mW | transistors, core extracted |
+| eye opening | 155 Mb/s PRBS-7, 10 to 60 uA, tt only | 91.1 | 91.1 | 91.1 | % | transistors, core extracted |
 | bit errors | 155 Mb/s PRBS-7, 175 bits | 0 | 0 | 0 |  | transistors, core extracted |
-| start-up | after a 1 us or 100 us supply ramp | 2.3 | 3.5 | 5.0 | us | transistors, core extracted |
-| TIA loop phase margin |  | 108 | 111 | 118 | deg | transistors, core extracted |
-| Rcomp (input) loop phase margin | trimmed code | 59 | 63 | 69 | deg | transistors, core extracted |
-| driver loop phase margin |  | 91 | 95 | 102 | deg | transistors, core extracted |
-| mirror loop and level-shift servo phase margin | the worse of the two | 72 | 74 | 76 | deg | transistors, core extracted |
-| in (X) in the dark | mid code | 0.226 | 0.260 | 0.300 | V | transistors, core extracted |
-| model bandwidth error | model against transistors, same corner and code | 0.1 | 0.1 | 0.7 | % | model |
-| 1 dB compression | DC sweep of photocurrent, 1 uA steps | 54 | 90 | 112 | uA | model |
-| output in the dark | TIA block at the conveyor's dark current | 0.571 | 0.689 | 0.746 | V | block runs of the model bench, conveyor extracted |
-| output clip level (model) |  | 0.849 | 0.977 | 0.977 | V | block runs of the model bench, conveyor extracted |
-| output resistance | 10 MHz | 132 | 193 | 289 | Ohm | block runs of the model bench, conveyor extracted |
-| trim code chosen | tester's search at 27 C, 1.2 V | 5 | 8 | 11 |  | transistors, core extracted |
+| start-up | after a 1 us or 100 us supply ramp | 3.8 | 5.7 | 8.8 | us | transistors, core extracted |
+| TIA loop phase margin |  | 114 | 115 | 120 | deg | transistors, core extracted |
+| Rcomp (input) loop phase margin | trimmed code | 71 | 74 | 83 | deg | transistors, core extracted |
+| driver loop phase margin |  | 84 | 87 | 89 | deg | transistors, core extracted |
+| mirror loop and level-shift servo phase margin | the worse of the two | 67 | 70 | 76 | deg | transistors, core extracted |
+| in (X) in the dark | mid code | 0.209 | 0.235 | 0.268 | V | transistors, core extracted |
+| dark current from the conveyor into the TIA | mid code, 20 mismatch samples | -19.5 |  | 15.8 | uA | transistors, core extracted |
+| model bandwidth error | model against transistors, same corner and code | 2.2 | 2.5 | 4.1 | % | model |
+| 1 dB compression | DC sweep of photocurrent, 1 uA steps | 123 | 200 | 214 | uA | model |
+| output in the dark | TIA block at the conveyor's dark current | 0.410 | 0.464 | 0.521 | V | block runs of the model bench, conveyor extracted |
+| output clip level (model) |  | 0.816 | 0.943 | 0.943 | V | block runs of the model bench, conveyor extracted |
+| output resistance | 10 MHz | 104 | 145 | 206 | Ohm | block runs of the model bench, conveyor extracted |
+| trim code chosen | tester's search at 27 C, 1.2 V | 6 | 9 | 12 |  | transistors, core extracted |
 <!-- end of electrical table -->
 
-Supply rejection and the noise at three corners miss the specification, and so do the own window for the X level and the stretch row for compression. These stand on the sign-off's pending list with their best figures and the attempts made, which Design failures describes.
+Supply rejection, and the noise at the two hot corners, miss the specification, and the stretch row for compression is missed at ss_cold. These stand on the sign-off's pending list with their best figures and the attempts made, which Design failures describes.
 
 ## Typical curves
 
@@ -100,9 +101,9 @@ All plots come from `make plots`, run on 2026-12-24, which reruns the benches th
 
 ![supply rejection](psr.png)
 
-![eye at tt, the narrowest corner](eye.png)
+![eye at tt and at the narrowest corner](eye.png)
 
-In the `make plots` run the eye was narrowest at tt (86.5%), and 92.3 to 96.7% open at the other corners, with no bit error at any corner.
+In the `make plots` run the eye was narrowest at ss_cold (88.8%), 91.1% open at tt and 91.9 to 93.9% at the other corners, with no bit error at any corner.
 
 The bandwidth against the photodiode's capacitance is taken at tt with the code chosen for 10 pF. The source paper's buffer (A Current-Conveyor Based Buffer for High-Bandwidth and Low Input-Impedance Outdoor WOC Applications, Section III-A, Table 1) is a 2 V design and is shown for comparison only.
 
@@ -112,15 +113,15 @@ The bandwidth against the photodiode's capacitance is taken at tt with the code 
 
 ## Behavioural model
 
-`models/rebcon.va` is a Verilog-A model of the trimmed macro for system simulation. `make model` compiles it with OpenVAF to `build/osdi/rebcon.osdi`, which ngspice loads with `osdi build/osdi/rebcon.osdi` in its start-up file (or `pre_osdi` in a control block). An instance carries the parameters of one die at one corner, here those that the sign-off run of 2026-12-24 fitted at tt (code 8):
+`models/rebcon.va` is a Verilog-A model of the trimmed macro for system simulation. `make model` compiles it with OpenVAF to `build/osdi/rebcon.osdi`, which ngspice loads with `osdi build/osdi/rebcon.osdi` in its start-up file (or `pre_osdi` in a control block). An instance carries the parameters of one die at one corner, here those that the sign-off run of 2026-12-24 fitted at tt (code 9):
 
 ```
 .model rebcon_fit rebcon
-+ vx=0.260304969 vdark=0.6891194 rin=25.7960059 rn=7.1732088e-08
-+ d1=5.973885e-10 d2=6.15913006e-20 ai=-1.97180316 a1=6.69525712e-10
-+ a2=1.46827703e-19 a3=1.98871893e-29 zt=1450.76209 b1=2.06490988e-10
-+ b2=1.17887581e-20 b3=2.7594111e-31 rout=192.542578 vlo=0.0942166335
-+ vhi=0.977143052 klo=0.05683653 khi=0.0655474177
++ vx=0.236558793 vdark=0.463877837 rin=24.9398875 rn=1.22616614e-07
++ d1=1.19762049e-09 d2=1.93347482e-19 ai=-1.69419319 a1=1.63547136e-09
++ a2=9.81589893e-19 a3=1.76530693e-28 zt=1484.89012 b1=2.70805222e-10
++ b2=2.15923274e-20 b3=6.85132858e-31 rout=145.495967 vlo=0.0824626608
++ vhi=0.942719731 klo=0.0655474177 khi=0.0625047338
 ndut in out trim0 trim1 trim2 trim3 vdd vss rebcon_fit
 ```
 
@@ -138,7 +139,7 @@ The model bench (`python3 -m rebcon.model`, bench `model` of the sign-off) write
 
 The model has no noise, no supply rejection and no dependence on supply or temperature of its own: each corner has its own card. Its clip holds at vhi where the transistors fold back at ss_cold above about 0.84 V. Its trim pins are ports only.
 
-Records too long for CI run on the model: compression and linearity at the five corners (runs/compression.md, `make compression`) and a 155 Mb/s PRBS-15 eye (runs/eye_prbs15.md, `make eye15`), which also compares the model with the transistors on the link bench's PRBS-7 pattern: the two eyes lie within 6.5 points of each other at every corner. The model's 1 dB compression point lies 5 to 27% above the transistors'.
+Records too long for CI run on the model: compression and linearity at the five corners (runs/compression.md, `make compression`) and a 155 Mb/s PRBS-15 eye (runs/eye_prbs15.md, `make eye15`), which also compares the model with the transistors on the link bench's PRBS-7 pattern: the two eyes lie within 10.7 points of each other at every corner (ss_cold, where the model does not see the conveyor's own compression). The model's 1 dB compression point lies 4 to 10% above the transistors' (runs/compression.md).
 
 ## Layout
 
@@ -146,8 +147,8 @@ The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PC
 
 | cell | area |
 | --- | --- |
-| ccii | 35,026 um² |
-| rcomp | 130,400 um² |
+| ccii | 55,954 um² |
+| rcomp | 97,905 um² |
 
 ![drawn conveyor](layout_ccii.png)
 

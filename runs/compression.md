@@ -15,12 +15,12 @@ Both are given at 50 uA, 100 uA, 150 uA, 200 uA, 300 uA.
 
 | corner | code | dark out V | vhi V | 0.1 dB uA | 1 dB uA | loss dB | linearity % | transistors 1 dB uA |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 8 | 0.689 | 0.977 | 28 | 90 | 0.27 / 1.33 / 3.55 / 5.86 / 9.35 | 1.1 / 6.9 / 20.5 / 34.2 / 52.0 | 86 |
-| ss_cold | 11 | 0.678 | 0.849 | 24 | 55 | 0.77 / 4.64 / 8.34 / 11.01 / 14.72 | 4.2 / 28.5 / 50.2 / 63.3 / 77.6 | 49 |
-| ss_hot | 11 | 0.571 | 0.937 | 39 | 112 | 0.16 / 0.74 / 2.22 / 4.23 / 7.65 | 0.6 / 3.7 / 12.7 / 25.1 / 44.5 | 99 |
-| ff_cold | 5 | 0.746 | 0.910 | 12 | 54 | 0.86 / 3.42 / 6.48 / 8.93 / 12.45 | 3.6 / 17.4 / 34.4 / 46.7 / 61.2 | 45 |
-| ff_hot | 5 | 0.698 | 0.934 | 13 | 70 | 0.58 / 1.94 / 4.05 / 6.21 / 9.65 | 2.1 / 8.7 / 20.0 / 31.7 / 48.7 | 55 |
+| tt | 9 | 0.464 | 0.943 | 126 | 200 | -0.01 / 0.03 / 0.24 / 1.01 / 3.94 | 0.0 / 0.2 / 1.6 / 7.1 / 28.1 | 190 |
+| ss_cold | 12 | 0.521 | 0.816 | 95 | 123 | -0.17 / 0.21 / 2.35 / 4.87 / 8.54 | 0.4 / 3.0 / 18.7 / 36.1 / 56.8 | 112 |
+| ss_hot | 12 | 0.468 | 0.922 | 93 | 167 | 0.01 / 0.13 / 0.64 / 1.98 / 5.22 | 0.1 / 0.7 / 4.1 / 13.4 / 35.0 | 152 |
+| ff_cold | 6 | 0.450 | 0.867 | 119 | 194 | -0.00 / 0.05 / 0.30 / 1.16 / 4.14 | 0.0 / 0.3 / 1.9 / 8.1 / 29.1 | 186 |
+| ff_hot | 6 | 0.410 | 0.877 | 122 | 214 | -0.01 / 0.04 / 0.24 / 0.77 / 3.07 | 0.0 / 0.3 / 1.5 / 5.0 / 20.7 | 196 |
 
-The lowest 1 dB compression point is 54 uA at ff_cold; the stretch row asks for at least 150 uA.
+The lowest 1 dB compression point is 123 uA at ss_cold; the stretch row asks for at least 150 uA.
 
-The model's 1 dB point lies 5 to 27% above the transistors'. Its only nonlinearity is the clip at the output, fitted from the TIA block, so it leaves out any compression ahead of the TIA.
+The model's 1 dB point lies 4 to 10% above the transistors'. Its only nonlinearity is the clip at the output, fitted from the TIA block, so it leaves out any compression ahead of the TIA.

@@ -7,57 +7,57 @@ signoff sim's own lines, quoted as it printed them.
 
 | corner | bench | figures | signoff sim |
 | --- | --- | --- | --- |
-| ss_cold_high | op | x_v = 0.2372, y_v = 0.02466, level_shift_v = 0.2125, dark_ua = 0.1832, sat_margin_v = 0.07381, sat_ccii_ls = 0.4687, sat_ccii_lss = 0.07522, sat_ccii_lsc = 0.4166, sat_ccii_fx = 0.1925, sat_ccii_sx = 0.1107, sat_ccii_pf = 0.5396, sat_ccii_mi = 0.2709, sat_ccii_mcg = 0.09934, sat_ccii_pcg = 0.349, sat_ccii_ir = 0.4847, sat_ccii_pz = 0.5295, sat_ccii_mz = 0.2809, sat_ccii_cz = 0.2015, sat_ccii_sz = 0.1117, sat_ccii_pb = 0.4948, sat_ccii_mb = 0.3153, sat_ccii_fb = 0.4175, sat_ccb_srp = 0.2643, sat_ccb_src = 0.4639, sat_ccb_srd = 0.2149, sat_ccb_vap = 0.2651, sat_ccb_vapc = 0.5699, sat_ccb_mpf = 0.454, sat_ccb_mpfs = 0.5058, sat_ccb_rnm = 0.7574, sat_ccb_rnpd = 0.3776, sat_ccb_rnp = 0.2276, sat_ccb_rnd = 0.3768, sat_ccb_rnt = 0.4354, sat_ccb_mpl = 0.494, sat_ccb_mpls = 0.4, sat_ccb_lsr = 0.4921, sat_ccb_lsrs = 0.07381, sat_ccb_lsrc = 0.3944, sat_ccb_fxr = 0.949, sat_ccb_sxr = 0.1567, sat_ccb_ta = 0.342, sat_ccb_pa = 0.3982, sat_ccb_pb = 0.3533, sat_ccb_la = 0.2373, sat_ccb_lb = 0.2814, sat_ccb_mc = 0.7023, sat_ccb_md = 0.4037 | row x_level, met on the schematic: 0.237152 V (at least 0.2, at most 0.28) at ss_cold_high<br>row saturation_margin, met on the schematic: 0.0738092 V (at least 0) at ss_cold_high |
-| ss_cold_high | input | trim_rin_ohm = 21, code = 12, rin_ohm = 31.5, pm_deg = 64.35, crossing_mhz = 161.2 | row input_resistance, met on the schematic: 31.4991 Ohm (at least 20, at most 40) at ss_cold_high<br>row rcomp_phase_margin, met on the schematic: 64.3472 deg (at least 55) at ss_cold_high |
-| ss_cold_high | ac | trim_rin_ohm = 21, code = 12, zt_dbohm = 68.74, bw_mhz = 156.5 | row bandwidth, met on the schematic: 156.483 MHz (at least 100) at ss_cold_high<br>row transimpedance, met on the schematic: 68.7435 dBOhm (at least 66) at ss_cold_high |
-| ss_cold_high | psr | trim_rin_ohm = 21, code = 12, gain_db = -9.417, x_gain_db = -37.55 | row supply_rejection, missed on the schematic: -9.41749 dB (at most -20) at ss_cold_high |
-| ss_cold_high | noise | trim_rin_ohm = 21, code = 12, in_pa = 15.71 | row noise, met on the schematic: 15.7072 pA/rtHz (at most 20) at ss_cold_high |
-| ss_cold_high | loop_tia | pm_deg = 112.4, unity_mhz = 110, dc_gain_db = 11.12 | row tia_phase_margin, met on the schematic: 112.396 deg (at least 55) at ss_cold_high |
-| ss_cold_high | loop_driver | pm_deg = 84.41, unity_mhz = 689.3, dc_gain_db = 11.38 | row driver_phase_margin, met on the schematic: 84.406 deg (at least 55) at ss_cold_high |
-| ss_cold_high | loop_local | mirror_pm_deg = 69.11, mirror_unity_mhz = 138.1, mirror_dc_gain_db = 31.93, servo_pm_deg = 85.24, servo_unity_mhz = 1.425, servo_dc_gain_db = 27.62, pm_deg = 69.11 | row local_loop_phase_margin, met on the schematic: 69.1148 deg (at least 55) at ss_cold_high |
-| ss_cold_high | startup | op_supply_ma = 3.491, settle_us = 6.197 | row startup, met on the schematic: 6.19722 us (at most 20) at ss_cold_high |
-| ff_hot_low | op | x_v = 0.2497, y_v = 0.06224, level_shift_v = 0.1875, dark_ua = -0.502, sat_margin_v = -0.05646, sat_ccii_ls = 0.2624, sat_ccii_lss = 0.1223, sat_ccii_lsc = 0.04728, sat_ccii_fx = -0.006626, sat_ccii_sx = 0.00248, sat_ccii_pf = 0.204, sat_ccii_mi = 0.1116, sat_ccii_mcg = 0.08854, sat_ccii_pcg = -0.0358, sat_ccii_ir = 0.1718, sat_ccii_pz = 0.1969, sat_ccii_mz = 0.1186, sat_ccii_cz = -0.0005158, sat_ccii_sz = 0.003433, sat_ccii_pb = 0.1837, sat_ccii_mb = 0.1317, sat_ccii_fb = 0.1342, sat_ccb_srp = 0.1669, sat_ccb_src = 0.2, sat_ccb_srd = 0.01149, sat_ccb_vap = 0.1554, sat_ccb_vapc = -0.05646, sat_ccb_mpf = 0.2912, sat_ccb_mpfs = 0.1296, sat_ccb_rnm = 0.6065, sat_ccb_rnpd = 0.1515, sat_ccb_rnp = 0.2763, sat_ccb_rnd = 0.1112, sat_ccb_rnt = 0.2238, sat_ccb_mpl = 0.285, sat_ccb_mpls = 0.01637, sat_ccb_lsr = 0.2385, sat_ccb_lsrs = 0.1257, sat_ccb_lsrc = 0.06839, sat_ccb_fxr = 0.6683, sat_ccb_sxr = 0.01519, sat_ccb_ta = 0.1289, sat_ccb_pa = 0.3099, sat_ccb_pb = 0.2303, sat_ccb_la = 0.01873, sat_ccb_lb = 0.09608, sat_ccb_mc = 0.4831, sat_ccb_md = 0.2257 | row x_level, met on the schematic: 0.249744 V (at least 0.2, at most 0.28) at ff_hot_low<br>row saturation_margin, missed on the schematic: -0.0564583 V (at least 0) at ff_hot_low |
-| ff_hot_low | input | trim_rin_ohm = 22, code = 5, rin_ohm = 31.96, pm_deg = 81.52, crossing_mhz = 213.3 | row input_resistance, met on the schematic: 31.9637 Ohm (at least 20, at most 40) at ff_hot_low<br>row rcomp_phase_margin, met on the schematic: 81.5239 deg (at least 55) at ff_hot_low |
-| ff_hot_low | ac | trim_rin_ohm = 22, code = 5, zt_dbohm = 66.6, bw_mhz = 156.6 | row bandwidth, met on the schematic: 156.641 MHz (at least 100) at ff_hot_low<br>row transimpedance, met on the schematic: 66.6015 dBOhm (at least 66) at ff_hot_low |
-| ff_hot_low | psr | trim_rin_ohm = 22, code = 5, gain_db = -8.999, x_gain_db = -37.99 | row supply_rejection, missed on the schematic: -8.99932 dB (at most -20) at ff_hot_low |
-| ff_hot_low | noise | trim_rin_ohm = 22, code = 5, in_pa = 21.8 | row noise, missed on the schematic: 21.7975 pA/rtHz (at most 20) at ff_hot_low |
-| ff_hot_low | loop_tia | pm_deg = 119.9, unity_mhz = 118.7, dc_gain_db = 10.55 | row tia_phase_margin, met on the schematic: 119.946 deg (at least 55) at ff_hot_low |
-| ff_hot_low | loop_driver | pm_deg = 89.87, unity_mhz = 958.8, dc_gain_db = 10.28 | row driver_phase_margin, met on the schematic: 89.8735 deg (at least 55) at ff_hot_low |
-| ff_hot_low | loop_local | mirror_pm_deg = 77.2, mirror_unity_mhz = 120.3, mirror_dc_gain_db = 19.4, servo_pm_deg = 87.86, servo_unity_mhz = 2.034, servo_dc_gain_db = 22.22, pm_deg = 77.2 | row local_loop_phase_margin, met on the schematic: 77.2 deg (at least 55) at ff_hot_low |
-| ff_hot_low | startup | op_supply_ma = 9.161, settle_us = 6.382 | row startup, met on the schematic: 6.38238 us (at most 20) at ff_hot_low |
-| ss_cold_passive_bcs | op | x_v = 0.2486, y_v = 0.02579, level_shift_v = 0.2228, dark_ua = -5.339, sat_margin_v = -0.01331, sat_ccii_ls = 0.4821, sat_ccii_lss = -0.001296, sat_ccii_lsc = 0.1993, sat_ccii_fx = 0.1733, sat_ccii_sx = 0.1185, sat_ccii_pf = 0.3246, sat_ccii_mi = 0.3336, sat_ccii_mcg = 0.01752, sat_ccii_pcg = 0.2151, sat_ccii_ir = 0.3936, sat_ccii_pz = 0.3004, sat_ccii_mz = 0.3576, sat_ccii_cz = 0.1962, sat_ccii_sz = 0.1201, sat_ccii_pb = 0.2634, sat_ccii_mb = 0.3943, sat_ccii_fb = 0.4224, sat_ccb_srp = 0.2123, sat_ccb_src = 0.2474, sat_ccb_srd = 0.2215, sat_ccb_vap = 0.2135, sat_ccb_vapc = 0.3514, sat_ccb_mpf = 0.4525, sat_ccb_mpfs = 0.2811, sat_ccb_rnm = 0.5113, sat_ccb_rnpd = 0.3796, sat_ccb_rnp = -0.01331, sat_ccb_rnd = 0.3771, sat_ccb_rnt = 0.4356, sat_ccb_mpl = 0.492, sat_ccb_mpls = 0.1834, sat_ccb_lsr = 0.5058, sat_ccb_lsrs = -0.002734, sat_ccb_lsrc = 0.1769, sat_ccb_fxr = 0.699, sat_ccb_sxr = 0.1615, sat_ccb_ta = 0.1064, sat_ccb_pa = 0.3552, sat_ccb_pb = 0.3249, sat_ccb_la = 0.2577, sat_ccb_lb = 0.2874, sat_ccb_mc = 0.4285, sat_ccb_md = 0.4168 | row x_level, met on the schematic: 0.248573 V (at least 0.2, at most 0.28) at ss_cold_passive_bcs<br>row saturation_margin, missed on the schematic: -0.0133136 V (at least 0) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | input | trim_rin_ohm = 23, code = 8, rin_ohm = 34.17, pm_deg = 72.19, crossing_mhz = 188 | row input_resistance, met on the schematic: 34.1684 Ohm (at least 20, at most 40) at ss_cold_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 72.1932 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | ac | trim_rin_ohm = 23, code = 8, zt_dbohm = 66.74, bw_mhz = 165.5 | row bandwidth, met on the schematic: 165.522 MHz (at least 100) at ss_cold_passive_bcs<br>row transimpedance, met on the schematic: 66.7368 dBOhm (at least 66) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | psr | trim_rin_ohm = 23, code = 8, gain_db = -10.15, x_gain_db = -35.93 | row supply_rejection, missed on the schematic: -10.148 dB (at most -20) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | noise | trim_rin_ohm = 23, code = 8, in_pa = 16.54 | row noise, met on the schematic: 16.5433 pA/rtHz (at most 20) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_tia | pm_deg = 114.5, unity_mhz = 118.5, dc_gain_db = 10.74 | row tia_phase_margin, met on the schematic: 114.462 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_driver | pm_deg = 84.43, unity_mhz = 814.7, dc_gain_db = 11.3 | row driver_phase_margin, met on the schematic: 84.4251 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_local | mirror_pm_deg = 68.25, mirror_unity_mhz = 142.1, mirror_dc_gain_db = 29.34, servo_pm_deg = 86.43, servo_unity_mhz = 1.822, servo_dc_gain_db = 26.51, pm_deg = 68.25 | row local_loop_phase_margin, met on the schematic: 68.2451 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | startup | op_supply_ma = 4.048, settle_us = 5.63 | row startup, met on the schematic: 5.62998 us (at most 20) at ss_cold_passive_bcs |
-| ss_hot_passive_bcs | op | x_v = 0.2864, y_v = 0.05558, level_shift_v = 0.2308, dark_ua = -10.27, sat_margin_v = -0.02579, sat_ccii_ls = 0.3994, sat_ccii_lss = 0.03933, sat_ccii_lsc = 0.01098, sat_ccii_fx = 0.03841, sat_ccii_sx = 0.0517, sat_ccii_pf = 0.1737, sat_ccii_mi = 0.2493, sat_ccii_mcg = 0.01642, sat_ccii_pcg = 0.01773, sat_ccii_ir = 0.1989, sat_ccii_pz = 0.1507, sat_ccii_mz = 0.272, sat_ccii_cz = 0.05993, sat_ccii_sz = 0.05359, sat_ccii_pb = 0.1045, sat_ccii_mb = 0.3178, sat_ccii_fb = 0.2826, sat_ccb_srp = 0.1412, sat_ccb_src = 0.1518, sat_ccb_srd = 0.09778, sat_ccb_vap = 0.1363, sat_ccb_vapc = -0.001124, sat_ccb_mpf = 0.3774, sat_ccb_mpfs = 0.09491, sat_ccb_rnm = 0.5191, sat_ccb_rnpd = 0.2448, sat_ccb_rnp = 0.06851, sat_ccb_rnd = 0.2369, sat_ccb_rnt = 0.3379, sat_ccb_mpl = 0.4103, sat_ccb_mpls = -0.02579, sat_ccb_lsr = 0.392, sat_ccb_lsrs = 0.04134, sat_ccb_lsrc = 0.01722, sat_ccb_fxr = 0.6223, sat_ccb_sxr = 0.0767, sat_ccb_ta = 0.008185, sat_ccb_pa = 0.343, sat_ccb_pb = 0.2711, sat_ccb_la = 0.1133, sat_ccb_lb = 0.1835, sat_ccb_mc = 0.3875, sat_ccb_md = 0.321 | row x_level, missed on the schematic: 0.28643 V (at least 0.2, at most 0.28) at ss_hot_passive_bcs<br>row saturation_margin, missed on the schematic: -0.0257911 V (at least 0) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | input | trim_rin_ohm = 23, code = 8, rin_ohm = 30.2, pm_deg = 79.1, crossing_mhz = 199.6 | row input_resistance, met on the schematic: 30.1991 Ohm (at least 20, at most 40) at ss_hot_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 79.1045 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | ac | trim_rin_ohm = 23, code = 8, zt_dbohm = 67.04, bw_mhz = 152.5 | row bandwidth, met on the schematic: 152.452 MHz (at least 100) at ss_hot_passive_bcs<br>row transimpedance, met on the schematic: 67.0388 dBOhm (at least 66) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | psr | trim_rin_ohm = 23, code = 8, gain_db = -7.465, x_gain_db = -34.49 | row supply_rejection, missed on the schematic: -7.46489 dB (at most -20) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | noise | trim_rin_ohm = 23, code = 8, in_pa = 21.34 | row noise, missed on the schematic: 21.3446 pA/rtHz (at most 20) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_tia | pm_deg = 119.1, unity_mhz = 125.4, dc_gain_db = 10.83 | row tia_phase_margin, met on the schematic: 119.092 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_driver | pm_deg = 87.82, unity_mhz = 959.3, dc_gain_db = 10.71 | row driver_phase_margin, met on the schematic: 87.8241 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_local | mirror_pm_deg = 75.12, mirror_unity_mhz = 116.2, mirror_dc_gain_db = 21.78, servo_pm_deg = 87.34, servo_unity_mhz = 1.777, servo_dc_gain_db = 23.96, pm_deg = 75.12 | row local_loop_phase_margin, met on the schematic: 75.1241 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | startup | op_supply_ma = 7.901, settle_us = 6.467 | row startup, met on the schematic: 6.46732 us (at most 20) at ss_hot_passive_bcs |
-| ff_cold_passive_wcs | op | x_v = 0.1982, y_v = 0.02966, level_shift_v = 0.1685, dark_ua = 2.199, sat_margin_v = 0.06129, sat_ccii_ls = 0.3317, sat_ccii_lss = 0.1505, sat_ccii_lsc = 0.4642, sat_ccii_fx = 0.1438, sat_ccii_sx = 0.06129, sat_ccii_pf = 0.5855, sat_ccii_mi = 0.1433, sat_ccii_mcg = 0.1398, sat_ccii_pcg = 0.3411, sat_ccii_ir = 0.4279, sat_ccii_pz = 0.5841, sat_ccii_mz = 0.1446, sat_ccii_cz = 0.1444, sat_ccii_sz = 0.0619, sat_ccii_pb = 0.5743, sat_ccii_mb = 0.1543, sat_ccii_fb = 0.2791, sat_ccb_srp = 0.2171, sat_ccb_src = 0.5806, sat_ccb_srd = 0.129, sat_ccb_vap = 0.2171, sat_ccb_vapc = 0.5863, sat_ccb_mpf = 0.3694, sat_ccb_mpfs = 0.5452, sat_ccb_rnm = 0.8435, sat_ccb_rnpd = 0.2856, sat_ccb_rnp = 0.429, sat_ccb_rnd = 0.2539, sat_ccb_rnt = 0.3256, sat_ccb_mpl = 0.3733, sat_ccb_mpls = 0.4512, sat_ccb_lsr = 0.3399, sat_ccb_lsrs = 0.1501, sat_ccb_lsrc = 0.4558, sat_ccb_fxr = 0.9974, sat_ccb_sxr = 0.095, sat_ccb_ta = 0.4609, sat_ccb_pa = 0.366, sat_ccb_pb = 0.3104, sat_ccb_la = 0.1395, sat_ccb_lb = 0.1939, sat_ccb_mc = 0.803, sat_ccb_md = 0.306 | row x_level, missed on the schematic: 0.198176 V (at least 0.2, at most 0.28) at ff_cold_passive_wcs<br>row saturation_margin, met on the schematic: 0.061289 V (at least 0) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | input | trim_rin_ohm = 21.5, code = 8, rin_ohm = 29.84, pm_deg = 65.12, crossing_mhz = 171.6 | row input_resistance, met on the schematic: 29.8398 Ohm (at least 20, at most 40) at ff_cold_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 65.1244 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | ac | trim_rin_ohm = 21.5, code = 8, zt_dbohm = 68.81, bw_mhz = 162.2 | row bandwidth, met on the schematic: 162.152 MHz (at least 100) at ff_cold_passive_wcs<br>row transimpedance, met on the schematic: 68.8068 dBOhm (at least 66) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | psr | trim_rin_ohm = 21.5, code = 8, gain_db = -9.53, x_gain_db = -37.85 | row supply_rejection, missed on the schematic: -9.53003 dB (at most -20) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | noise | trim_rin_ohm = 21.5, code = 8, in_pa = 15.95 | row noise, met on the schematic: 15.9547 pA/rtHz (at most 20) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_tia | pm_deg = 112.1, unity_mhz = 111.2, dc_gain_db = 11.08 | row tia_phase_margin, met on the schematic: 112.075 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_driver | pm_deg = 86.44, unity_mhz = 702.1, dc_gain_db = 10.92 | row driver_phase_margin, met on the schematic: 86.4363 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_local | mirror_pm_deg = 68.62, mirror_unity_mhz = 137.9, mirror_dc_gain_db = 31.38, servo_pm_deg = 83.65, servo_unity_mhz = 1.678, servo_dc_gain_db = 27.72, pm_deg = 68.62 | row local_loop_phase_margin, met on the schematic: 68.6152 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | startup | op_supply_ma = 4.202, settle_us = 5.329 | row startup, met on the schematic: 5.32943 us (at most 20) at ff_cold_passive_wcs |
-| ff_hot_passive_wcs | op | x_v = 0.2318, y_v = 0.05998, level_shift_v = 0.1718, dark_ua = 7.387, sat_margin_v = -0.01076, sat_ccii_ls = 0.2391, sat_ccii_lss = 0.2343, sat_ccii_lsc = 0.2599, sat_ccii_fx = 0.01912, sat_ccii_sx = -0.008238, sat_ccii_pf = 0.4136, sat_ccii_mi = 0.004022, sat_ccii_mcg = 0.2343, sat_ccii_pcg = 0.02839, sat_ccii_ir = 0.3222, sat_ccii_pz = 0.4213, sat_ccii_mz = -0.003482, sat_ccii_cz = 0.01102, sat_ccii_sz = -0.008238, sat_ccii_pb = 0.415, sat_ccii_mb = 0.002789, sat_ccii_fb = 0.1265, sat_ccb_srp = 0.1909, sat_ccb_src = 0.465, sat_ccb_srd = 0.001287, sat_ccb_vap = 0.1882, sat_ccb_vapc = 0.2084, sat_ccb_mpf = 0.2916, sat_ccb_mpfs = 0.3518, sat_ccb_rnm = 0.8606, sat_ccb_rnpd = 0.1463, sat_ccb_rnp = 0.5302, sat_ccb_rnd = 0.106, sat_ccb_rnt = 0.2182, sat_ccb_mpl = 0.2865, sat_ccb_mpls = 0.2239, sat_ccb_lsr = 0.215, sat_ccb_lsrs = 0.2367, sat_ccb_lsrc = 0.2815, sat_ccb_fxr = 0.9266, sat_ccb_sxr = 0.008654, sat_ccb_ta = 0.3822, sat_ccb_pa = 0.3598, sat_ccb_pb = 0.26, sat_ccb_la = -0.01076, sat_ccb_lb = 0.0862, sat_ccb_mc = 0.7756, sat_ccb_md = 0.2046 | row x_level, met on the schematic: 0.231819 V (at least 0.2, at most 0.28) at ff_hot_passive_wcs<br>row saturation_margin, missed on the schematic: -0.0107566 V (at least 0) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | input | trim_rin_ohm = 21.5, code = 8, rin_ohm = 24.82, pm_deg = 71.02, crossing_mhz = 181.7 | row input_resistance, met on the schematic: 24.8173 Ohm (at least 20, at most 40) at ff_hot_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 71.0194 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | ac | trim_rin_ohm = 21.5, code = 8, zt_dbohm = 68.68, bw_mhz = 156.3 | row bandwidth, met on the schematic: 156.279 MHz (at least 100) at ff_hot_passive_wcs<br>row transimpedance, met on the schematic: 68.684 dBOhm (at least 66) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | psr | trim_rin_ohm = 21.5, code = 8, gain_db = -8.347, x_gain_db = -38.07 | row supply_rejection, missed on the schematic: -8.3466 dB (at most -20) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | noise | trim_rin_ohm = 21.5, code = 8, in_pa = 20.46 | row noise, missed on the schematic: 20.4622 pA/rtHz (at most 20) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_tia | pm_deg = 118.5, unity_mhz = 107.8, dc_gain_db = 10 | row tia_phase_margin, met on the schematic: 118.477 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_driver | pm_deg = 89.82, unity_mhz = 818.2, dc_gain_db = 10.48 | row driver_phase_margin, met on the schematic: 89.8193 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_local | mirror_pm_deg = 71.32, mirror_unity_mhz = 119.6, mirror_dc_gain_db = 24.4, servo_pm_deg = 88.67, servo_unity_mhz = 1.473, servo_dc_gain_db = 20.34, pm_deg = 71.32 | row local_loop_phase_margin, met on the schematic: 71.3242 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | startup | op_supply_ma = 7.754, settle_us = 7.982 | row startup, met on the schematic: 7.98178 us (at most 20) at ff_hot_passive_wcs |
+| ss_cold_high | op | x_v = 0.2371, y_v = 0.02467, level_shift_v = 0.2125, dark_ua = -0.5421, sat_margin_v = 0.07381, sat_ccii_ls = 0.4687, sat_ccii_lss = 0.07521, sat_ccii_lsc = 0.4166, sat_ccii_fx = 0.1918, sat_ccii_sx = 0.1106, sat_ccii_pf = 0.5403, sat_ccii_mi = 0.2662, sat_ccii_mcg = 0.1045, sat_ccii_pcg = 0.3445, sat_ccii_ir = 0.4973, sat_ccii_pz = 0.5297, sat_ccii_mz = 0.2766, sat_ccii_cz = 0.2013, sat_ccii_sz = 0.1117, sat_ccii_pb = 0.4948, sat_ccii_mb = 0.3113, sat_ccii_fb = 0.4175, sat_ccb_srp = 0.2643, sat_ccb_src = 0.4639, sat_ccb_srd = 0.2149, sat_ccb_vap = 0.2651, sat_ccb_vapc = 0.5699, sat_ccb_mpf = 0.454, sat_ccb_mpfs = 0.5058, sat_ccb_rnm = 0.7373, sat_ccb_rnpd = 0.3946, sat_ccb_rnp = 0.2257, sat_ccb_rnd = 0.3764, sat_ccb_rnt = 0.4348, sat_ccb_mpl = 0.494, sat_ccb_mpls = 0.4, sat_ccb_lsr = 0.4921, sat_ccb_lsrs = 0.07381, sat_ccb_lsrc = 0.3944, sat_ccb_fxr = 0.949, sat_ccb_sxr = 0.1567, sat_ccb_ta = 0.342, sat_ccb_pa = 0.3982, sat_ccb_pb = 0.3533, sat_ccb_la = 0.2373, sat_ccb_lb = 0.2814, sat_ccb_mc = 0.7023, sat_ccb_md = 0.4037 | row x_level, met on the schematic: 0.237129 V (at least 0.2, at most 0.28) at ss_cold_high<br>row saturation_margin, met on the schematic: 0.0738087 V (at least 0) at ss_cold_high |
+| ss_cold_high | input | trim_rin_ohm = 20, code = 14, rin_ohm = 27.16, pm_deg = 61.93, crossing_mhz = 160.7 | row input_resistance, met on the schematic: 27.1584 Ohm (at least 20, at most 40) at ss_cold_high<br>row rcomp_phase_margin, met on the schematic: 61.9347 deg (at least 55) at ss_cold_high |
+| ss_cold_high | ac | trim_rin_ohm = 20, code = 14, zt_dbohm = 68.75, bw_mhz = 160.2 | row bandwidth, met on the schematic: 160.239 MHz (at least 100) at ss_cold_high<br>row transimpedance, met on the schematic: 68.7506 dBOhm (at least 66) at ss_cold_high |
+| ss_cold_high | psr | trim_rin_ohm = 20, code = 14, gain_db = -9.182, x_gain_db = -37.1 | row supply_rejection, missed on the schematic: -9.18183 dB (at most -20) at ss_cold_high |
+| ss_cold_high | noise | trim_rin_ohm = 20, code = 14, in_pa = 15.74 | row noise, met on the schematic: 15.7379 pA/rtHz (at most 20) at ss_cold_high |
+| ss_cold_high | loop_tia | pm_deg = 112.3, unity_mhz = 111.3, dc_gain_db = 11.12 | row tia_phase_margin, met on the schematic: 112.349 deg (at least 55) at ss_cold_high |
+| ss_cold_high | loop_driver | pm_deg = 84.38, unity_mhz = 690.3, dc_gain_db = 11.39 | row driver_phase_margin, met on the schematic: 84.3766 deg (at least 55) at ss_cold_high |
+| ss_cold_high | loop_local | mirror_pm_deg = 69.39, mirror_unity_mhz = 141.4, mirror_dc_gain_db = 31.92, servo_pm_deg = 85.24, servo_unity_mhz = 1.425, servo_dc_gain_db = 27.62, pm_deg = 69.39 | row local_loop_phase_margin, met on the schematic: 69.3929 deg (at least 55) at ss_cold_high |
+| ss_cold_high | startup | op_supply_ma = 3.512, settle_us = 6.203 | row startup, met on the schematic: 6.20272 us (at most 20) at ss_cold_high |
+| ff_hot_low | op | x_v = 0.2496, y_v = 0.06223, level_shift_v = 0.1874, dark_ua = -4.946, sat_margin_v = -0.05646, sat_ccii_ls = 0.2624, sat_ccii_lss = 0.1223, sat_ccii_lsc = 0.04729, sat_ccii_fx = -0.008194, sat_ccii_sx = 0.00235, sat_ccii_pf = 0.2056, sat_ccii_mi = 0.1051, sat_ccii_mcg = 0.08725, sat_ccii_pcg = -0.03297, sat_ccii_ir = 0.1876, sat_ccii_pz = 0.198, sat_ccii_mz = 0.1125, sat_ccii_cz = -0.001563, sat_ccii_sz = 0.003416, sat_ccii_pb = 0.1837, sat_ccii_mb = 0.1267, sat_ccii_fb = 0.1342, sat_ccb_srp = 0.1669, sat_ccb_src = 0.2, sat_ccb_srd = 0.01149, sat_ccb_vap = 0.1554, sat_ccb_vapc = -0.05646, sat_ccb_mpf = 0.2912, sat_ccb_mpfs = 0.1295, sat_ccb_rnm = 0.5707, sat_ccb_rnpd = 0.1806, sat_ccb_rnp = 0.2714, sat_ccb_rnd = 0.1105, sat_ccb_rnt = 0.2231, sat_ccb_mpl = 0.285, sat_ccb_mpls = 0.01637, sat_ccb_lsr = 0.2385, sat_ccb_lsrs = 0.1257, sat_ccb_lsrc = 0.06838, sat_ccb_fxr = 0.6683, sat_ccb_sxr = 0.01519, sat_ccb_ta = 0.1289, sat_ccb_pa = 0.3099, sat_ccb_pb = 0.2303, sat_ccb_la = 0.01873, sat_ccb_lb = 0.09608, sat_ccb_mc = 0.4831, sat_ccb_md = 0.2257 | row x_level, met on the schematic: 0.249611 V (at least 0.2, at most 0.28) at ff_hot_low<br>row saturation_margin, missed on the schematic: -0.0564611 V (at least 0) at ff_hot_low |
+| ff_hot_low | input | trim_rin_ohm = 21, code = 6, rin_ohm = 30.8, pm_deg = 80.56, crossing_mhz = 212.3 | row input_resistance, met on the schematic: 30.8039 Ohm (at least 20, at most 40) at ff_hot_low<br>row rcomp_phase_margin, met on the schematic: 80.5606 deg (at least 55) at ff_hot_low |
+| ff_hot_low | ac | trim_rin_ohm = 21, code = 6, zt_dbohm = 66.62, bw_mhz = 159.1 | row bandwidth, met on the schematic: 159.056 MHz (at least 100) at ff_hot_low<br>row transimpedance, met on the schematic: 66.6226 dBOhm (at least 66) at ff_hot_low |
+| ff_hot_low | psr | trim_rin_ohm = 21, code = 6, gain_db = -9.031, x_gain_db = -37.75 | row supply_rejection, missed on the schematic: -9.03129 dB (at most -20) at ff_hot_low |
+| ff_hot_low | noise | trim_rin_ohm = 21, code = 6, in_pa = 21.77 | row noise, missed on the schematic: 21.7684 pA/rtHz (at most 20) at ff_hot_low |
+| ff_hot_low | loop_tia | pm_deg = 119.9, unity_mhz = 119.6, dc_gain_db = 10.54 | row tia_phase_margin, met on the schematic: 119.914 deg (at least 55) at ff_hot_low |
+| ff_hot_low | loop_driver | pm_deg = 89.86, unity_mhz = 960.6, dc_gain_db = 10.27 | row driver_phase_margin, met on the schematic: 89.8564 deg (at least 55) at ff_hot_low |
+| ff_hot_low | loop_local | mirror_pm_deg = 77.36, mirror_unity_mhz = 122.3, mirror_dc_gain_db = 19.53, servo_pm_deg = 87.86, servo_unity_mhz = 2.034, servo_dc_gain_db = 22.22, pm_deg = 77.36 | row local_loop_phase_margin, met on the schematic: 77.3617 deg (at least 55) at ff_hot_low |
+| ff_hot_low | startup | op_supply_ma = 9.213, settle_us = 6.34 | row startup, met on the schematic: 6.34021 us (at most 20) at ff_hot_low |
+| ss_cold_passive_bcs | op | x_v = 0.2485, y_v = 0.02579, level_shift_v = 0.2227, dark_ua = -6.533, sat_margin_v = -0.01416, sat_ccii_ls = 0.4821, sat_ccii_lss = -0.001296, sat_ccii_lsc = 0.1993, sat_ccii_fx = 0.1716, sat_ccii_sx = 0.1184, sat_ccii_pf = 0.3263, sat_ccii_mi = 0.3288, sat_ccii_mcg = 0.02258, sat_ccii_pcg = 0.2118, sat_ccii_ir = 0.4051, sat_ccii_pz = 0.3007, sat_ccii_mz = 0.3542, sat_ccii_cz = 0.1959, sat_ccii_sz = 0.1201, sat_ccii_pb = 0.2634, sat_ccii_mb = 0.3913, sat_ccii_fb = 0.4224, sat_ccb_srp = 0.2122, sat_ccb_src = 0.2473, sat_ccb_srd = 0.2215, sat_ccb_vap = 0.2135, sat_ccb_vapc = 0.3514, sat_ccb_mpf = 0.4525, sat_ccb_mpfs = 0.2811, sat_ccb_rnm = 0.4911, sat_ccb_rnpd = 0.3965, sat_ccb_rnp = -0.01416, sat_ccb_rnd = 0.3761, sat_ccb_rnt = 0.4346, sat_ccb_mpl = 0.492, sat_ccb_mpls = 0.1834, sat_ccb_lsr = 0.5058, sat_ccb_lsrs = -0.002734, sat_ccb_lsrc = 0.1769, sat_ccb_fxr = 0.699, sat_ccb_sxr = 0.1615, sat_ccb_ta = 0.1064, sat_ccb_pa = 0.3552, sat_ccb_pb = 0.3249, sat_ccb_la = 0.2577, sat_ccb_lb = 0.2874, sat_ccb_mc = 0.4285, sat_ccb_md = 0.4168 | row x_level, met on the schematic: 0.248501 V (at least 0.2, at most 0.28) at ss_cold_passive_bcs<br>row saturation_margin, missed on the schematic: -0.0141563 V (at least 0) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | input | trim_rin_ohm = 20, code = 10, rin_ohm = 30.63, pm_deg = 70, crossing_mhz = 187 | row input_resistance, met on the schematic: 30.6281 Ohm (at least 20, at most 40) at ss_cold_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 70.0003 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | ac | trim_rin_ohm = 20, code = 10, zt_dbohm = 66.74, bw_mhz = 169.8 | row bandwidth, met on the schematic: 169.784 MHz (at least 100) at ss_cold_passive_bcs<br>row transimpedance, met on the schematic: 66.7397 dBOhm (at least 66) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | psr | trim_rin_ohm = 20, code = 10, gain_db = -9.971, x_gain_db = -35.6 | row supply_rejection, missed on the schematic: -9.9711 dB (at most -20) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | noise | trim_rin_ohm = 20, code = 10, in_pa = 16.56 | row noise, met on the schematic: 16.5555 pA/rtHz (at most 20) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_tia | pm_deg = 114.5, unity_mhz = 119.7, dc_gain_db = 10.73 | row tia_phase_margin, met on the schematic: 114.46 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_driver | pm_deg = 84.38, unity_mhz = 816.1, dc_gain_db = 11.31 | row driver_phase_margin, met on the schematic: 84.3792 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_local | mirror_pm_deg = 68.42, mirror_unity_mhz = 144.9, mirror_dc_gain_db = 29.29, servo_pm_deg = 86.43, servo_unity_mhz = 1.822, servo_dc_gain_db = 26.51, pm_deg = 68.42 | row local_loop_phase_margin, met on the schematic: 68.4235 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | startup | op_supply_ma = 4.07, settle_us = 5.608 | row startup, met on the schematic: 5.6081 us (at most 20) at ss_cold_passive_bcs |
+| ss_hot_passive_bcs | op | x_v = 0.2863, y_v = 0.05558, level_shift_v = 0.2307, dark_ua = -13.95, sat_margin_v = -0.02579, sat_ccii_ls = 0.3994, sat_ccii_lss = 0.03933, sat_ccii_lsc = 0.01099, sat_ccii_fx = 0.03639, sat_ccii_sx = 0.05157, sat_ccii_pf = 0.1758, sat_ccii_mi = 0.2437, sat_ccii_mcg = 0.01636, sat_ccii_pcg = 0.01986, sat_ccii_ir = 0.2136, sat_ccii_pz = 0.1517, sat_ccii_mz = 0.2676, sat_ccii_cz = 0.05903, sat_ccii_sz = 0.0536, sat_ccii_pb = 0.1045, sat_ccii_mb = 0.3144, sat_ccii_fb = 0.2826, sat_ccb_srp = 0.1412, sat_ccb_src = 0.1518, sat_ccb_srd = 0.09778, sat_ccb_vap = 0.1363, sat_ccb_vapc = -0.001125, sat_ccb_mpf = 0.3774, sat_ccb_mpfs = 0.09491, sat_ccb_rnm = 0.4842, sat_ccb_rnpd = 0.2736, sat_ccb_rnp = 0.06471, sat_ccb_rnd = 0.236, sat_ccb_rnt = 0.3369, sat_ccb_mpl = 0.4103, sat_ccb_mpls = -0.02579, sat_ccb_lsr = 0.392, sat_ccb_lsrs = 0.04133, sat_ccb_lsrc = 0.01721, sat_ccb_fxr = 0.6223, sat_ccb_sxr = 0.0767, sat_ccb_ta = 0.008182, sat_ccb_pa = 0.343, sat_ccb_pb = 0.2711, sat_ccb_la = 0.1133, sat_ccb_lb = 0.1835, sat_ccb_mc = 0.3875, sat_ccb_md = 0.321 | row x_level, missed on the schematic: 0.286297 V (at least 0.2, at most 0.28) at ss_hot_passive_bcs<br>row saturation_margin, missed on the schematic: -0.0257933 V (at least 0) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | input | trim_rin_ohm = 20, code = 10, rin_ohm = 27.21, pm_deg = 77.3, crossing_mhz = 198.1 | row input_resistance, met on the schematic: 27.2115 Ohm (at least 20, at most 40) at ss_hot_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 77.2982 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | ac | trim_rin_ohm = 20, code = 10, zt_dbohm = 67.05, bw_mhz = 155.5 | row bandwidth, met on the schematic: 155.504 MHz (at least 100) at ss_hot_passive_bcs<br>row transimpedance, met on the schematic: 67.0491 dBOhm (at least 66) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | psr | trim_rin_ohm = 20, code = 10, gain_db = -7.274, x_gain_db = -34.03 | row supply_rejection, missed on the schematic: -7.27405 dB (at most -20) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | noise | trim_rin_ohm = 20, code = 10, in_pa = 21.35 | row noise, missed on the schematic: 21.3453 pA/rtHz (at most 20) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_tia | pm_deg = 119, unity_mhz = 126.3, dc_gain_db = 10.82 | row tia_phase_margin, met on the schematic: 119.017 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_driver | pm_deg = 87.77, unity_mhz = 961.5, dc_gain_db = 10.71 | row driver_phase_margin, met on the schematic: 87.7728 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_local | mirror_pm_deg = 75.34, mirror_unity_mhz = 117.9, mirror_dc_gain_db = 21.78, servo_pm_deg = 87.34, servo_unity_mhz = 1.777, servo_dc_gain_db = 23.96, pm_deg = 75.34 | row local_loop_phase_margin, met on the schematic: 75.3418 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | startup | op_supply_ma = 7.944, settle_us = 6.479 | row startup, met on the schematic: 6.4792 us (at most 20) at ss_hot_passive_bcs |
+| ff_cold_passive_wcs | op | x_v = 0.1982, y_v = 0.02974, level_shift_v = 0.1685, dark_ua = 1.445, sat_margin_v = 0.06136, sat_ccii_ls = 0.3317, sat_ccii_lss = 0.1505, sat_ccii_lsc = 0.4642, sat_ccii_fx = 0.1436, sat_ccii_sx = 0.06136, sat_ccii_pf = 0.5818, sat_ccii_mi = 0.1296, sat_ccii_mcg = 0.1548, sat_ccii_pcg = 0.3225, sat_ccii_ir = 0.4519, sat_ccii_pz = 0.5806, sat_ccii_mz = 0.1307, sat_ccii_cz = 0.1441, sat_ccii_sz = 0.06203, sat_ccii_pb = 0.5704, sat_ccii_mb = 0.1409, sat_ccii_fb = 0.2791, sat_ccb_srp = 0.2171, sat_ccb_src = 0.5806, sat_ccb_srd = 0.129, sat_ccb_vap = 0.2171, sat_ccb_vapc = 0.5862, sat_ccb_mpf = 0.3695, sat_ccb_mpfs = 0.5448, sat_ccb_rnm = 0.8226, sat_ccb_rnpd = 0.3029, sat_ccb_rnp = 0.4261, sat_ccb_rnd = 0.2536, sat_ccb_rnt = 0.3253, sat_ccb_mpl = 0.3733, sat_ccb_mpls = 0.4512, sat_ccb_lsr = 0.3399, sat_ccb_lsrs = 0.1501, sat_ccb_lsrc = 0.4558, sat_ccb_fxr = 0.9973, sat_ccb_sxr = 0.09501, sat_ccb_ta = 0.4609, sat_ccb_pa = 0.366, sat_ccb_pb = 0.3104, sat_ccb_la = 0.1395, sat_ccb_lb = 0.1939, sat_ccb_mc = 0.803, sat_ccb_md = 0.306 | row x_level, missed on the schematic: 0.198238 V (at least 0.2, at most 0.28) at ff_cold_passive_wcs<br>row saturation_margin, met on the schematic: 0.0613562 V (at least 0) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | input | trim_rin_ohm = 21, code = 9, rin_ohm = 27.68, pm_deg = 63.8, crossing_mhz = 171.5 | row input_resistance, met on the schematic: 27.6822 Ohm (at least 20, at most 40) at ff_cold_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 63.8043 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | ac | trim_rin_ohm = 21, code = 9, zt_dbohm = 68.81, bw_mhz = 165.2 | row bandwidth, met on the schematic: 165.152 MHz (at least 100) at ff_cold_passive_wcs<br>row transimpedance, met on the schematic: 68.8057 dBOhm (at least 66) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | psr | trim_rin_ohm = 21, code = 9, gain_db = -9.495, x_gain_db = -37.67 | row supply_rejection, missed on the schematic: -9.49502 dB (at most -20) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | noise | trim_rin_ohm = 21, code = 9, in_pa = 15.96 | row noise, met on the schematic: 15.9646 pA/rtHz (at most 20) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_tia | pm_deg = 112, unity_mhz = 112.6, dc_gain_db = 11.06 | row tia_phase_margin, met on the schematic: 112.028 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_driver | pm_deg = 86.4, unity_mhz = 703.2, dc_gain_db = 10.93 | row driver_phase_margin, met on the schematic: 86.4043 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_local | mirror_pm_deg = 68.57, mirror_unity_mhz = 140.2, mirror_dc_gain_db = 31.37, servo_pm_deg = 83.65, servo_unity_mhz = 1.678, servo_dc_gain_db = 27.72, pm_deg = 68.57 | row local_loop_phase_margin, met on the schematic: 68.5698 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | startup | op_supply_ma = 4.228, settle_us = 5.354 | row startup, met on the schematic: 5.35438 us (at most 20) at ff_cold_passive_wcs |
+| ff_hot_passive_wcs | op | x_v = 0.2318, y_v = 0.05997, level_shift_v = 0.1718, dark_ua = 4.338, sat_margin_v = -0.01121, sat_ccii_ls = 0.2391, sat_ccii_lss = 0.2343, sat_ccii_lsc = 0.2599, sat_ccii_fx = 0.01822, sat_ccii_sx = -0.008295, sat_ccii_pf = 0.4146, sat_ccii_mi = -0.0037, sat_ccii_mcg = 0.2342, sat_ccii_pcg = 0.02944, sat_ccii_ir = 0.3401, sat_ccii_pz = 0.4223, sat_ccii_mz = -0.01121, sat_ccii_cz = 0.01018, sat_ccii_sz = -0.008221, sat_ccii_pb = 0.415, sat_ccii_mb = -0.004023, sat_ccii_fb = 0.1265, sat_ccb_srp = 0.1909, sat_ccb_src = 0.465, sat_ccb_srd = 0.001287, sat_ccb_vap = 0.1882, sat_ccb_vapc = 0.2084, sat_ccb_mpf = 0.2916, sat_ccb_mpfs = 0.3518, sat_ccb_rnm = 0.8255, sat_ccb_rnpd = 0.1754, sat_ccb_rnp = 0.5253, sat_ccb_rnd = 0.1056, sat_ccb_rnt = 0.2177, sat_ccb_mpl = 0.2865, sat_ccb_mpls = 0.2239, sat_ccb_lsr = 0.215, sat_ccb_lsrs = 0.2367, sat_ccb_lsrc = 0.2815, sat_ccb_fxr = 0.9266, sat_ccb_sxr = 0.008654, sat_ccb_ta = 0.3822, sat_ccb_pa = 0.3598, sat_ccb_pb = 0.26, sat_ccb_la = -0.01076, sat_ccb_lb = 0.0862, sat_ccb_mc = 0.7756, sat_ccb_md = 0.2046 | row x_level, met on the schematic: 0.23176 V (at least 0.2, at most 0.28) at ff_hot_passive_wcs<br>row saturation_margin, missed on the schematic: -0.011211 V (at least 0) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | input | trim_rin_ohm = 21, code = 9, rin_ohm = 23.1, pm_deg = 69.96, crossing_mhz = 181 | row input_resistance, met on the schematic: 23.099 Ohm (at least 20, at most 40) at ff_hot_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 69.957 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | ac | trim_rin_ohm = 21, code = 9, zt_dbohm = 68.62, bw_mhz = 158.5 | row bandwidth, met on the schematic: 158.498 MHz (at least 100) at ff_hot_passive_wcs<br>row transimpedance, met on the schematic: 68.6234 dBOhm (at least 66) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | psr | trim_rin_ohm = 21, code = 9, gain_db = -8.321, x_gain_db = -37.82 | row supply_rejection, missed on the schematic: -8.32138 dB (at most -20) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | noise | trim_rin_ohm = 21, code = 9, in_pa = 20.48 | row noise, missed on the schematic: 20.4767 pA/rtHz (at most 20) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_tia | pm_deg = 118.9, unity_mhz = 108.3, dc_gain_db = 9.805 | row tia_phase_margin, met on the schematic: 118.914 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_driver | pm_deg = 89.82, unity_mhz = 819.3, dc_gain_db = 10.47 | row driver_phase_margin, met on the schematic: 89.8248 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_local | mirror_pm_deg = 71.67, mirror_unity_mhz = 121.1, mirror_dc_gain_db = 24.16, servo_pm_deg = 88.67, servo_unity_mhz = 1.473, servo_dc_gain_db = 20.34, pm_deg = 71.67 | row local_loop_phase_margin, met on the schematic: 71.6685 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | startup | op_supply_ma = 7.801, settle_us = 8.059 | row startup, met on the schematic: 8.05919 us (at most 20) at ff_hot_passive_wcs |

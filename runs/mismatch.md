@@ -7,47 +7,47 @@ The verdicts are signoff sim's own lines, quoted as it printed them.
 
 ## tt
 
-200 samples measured, 0 failed to run. Re(Zin) 25.2 to 28.0 Ohm (mean 26.6, sigma 0.60); input-loop margin at least 65.3 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 23.3 to 26.5 Ohm (mean 25.0, sigma 0.63); input-loop margin at least 64.4 deg; 0 samples at code 0 or 15.
 
-Codes: 6: 2, 7: 22, 8: 73, 9: 76, 10: 24, 11: 3.
+Codes: 7: 3, 8: 29, 9: 74, 10: 74, 11: 20.
 
 The three lowest and three highest samples:
 
 | sample | code | Re(Zin) Ohm |
 | --- | --- | --- |
-| 69 | 9 | 25.2 |
-| 120 | 9 | 25.2 |
-| 126 | 10 | 25.3 |
-| 41 | 8 | 27.8 |
-| 121 | 9 | 27.8 |
-| 150 | 7 | 28.0 |
+| 120 | 10 | 23.3 |
+| 66 | 10 | 23.7 |
+| 43 | 10 | 23.7 |
+| 85 | 10 | 26.3 |
+| 153 | 11 | 26.3 |
+| 73 | 9 | 26.5 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 27.4474 Ohm (at least 20, at most 40) at tt
-    row input_resistance_mismatch, met on the schematic: 25.1991 Ohm (at least 20, at most 40) at tt sample 69; 200 values from 25.199 to 28.015
-    row rcomp_phase_margin, met on the schematic: 69.0186 deg (at least 55) at tt
+    row input_resistance, met on the schematic: 25.553 Ohm (at least 20, at most 40) at tt
+    row input_resistance_mismatch, met on the schematic: 23.3422 Ohm (at least 20, at most 40) at tt sample 120; 200 values from 23.342 to 26.531
+    row rcomp_phase_margin, met on the schematic: 67.7498 deg (at least 55) at tt
 
 ## ss_cold
 
-200 samples measured, 0 failed to run. Re(Zin) 30.9 to 50.6 Ohm (mean 35.3, sigma 2.14); input-loop margin at least 62.6 deg; 2 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 27.4 to 47.8 Ohm (mean 33.8, sigma 2.03); input-loop margin at least 61.1 deg; 8 samples at code 0 or 15.
 
-Codes: 8: 1, 9: 3, 10: 21, 11: 60, 12: 72, 13: 34, 14: 7, 15: 2.
+Codes: 9: 1, 10: 8, 11: 37, 12: 61, 13: 59, 14: 26, 15: 8.
 
 The three lowest and three highest samples:
 
 | sample | code | Re(Zin) Ohm |
 | --- | --- | --- |
-| 76 | 12 | 30.9 |
-| 185 | 12 | 31.8 |
-| 62 | 11 | 31.9 |
-| 153 | 14 | 41.0 |
-| 161 | 12 | 41.3 |
-| 136 | 10 | 50.6 |
+| 98 | 13 | 27.4 |
+| 142 | 15 | 29.3 |
+| 129 | 13 | 29.5 |
+| 156 | 14 | 38.3 |
+| 153 | 15 | 39.0 |
+| 18 | 13 | 47.8 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 33.895 Ohm (at least 20, at most 40) at ss_cold
-    row input_resistance_mismatch, missed on the schematic: 50.6386 Ohm (at least 20, at most 40) at ss_cold sample 136; 200 values from 30.876 to 50.639, 3 outside
-    row rcomp_phase_margin, met on the schematic: 65.2669 deg (at least 55) at ss_cold
+    row input_resistance, met on the schematic: 29.623 Ohm (at least 20, at most 40) at ss_cold
+    row input_resistance_mismatch, missed on the schematic: 47.7578 Ohm (at least 20, at most 40) at ss_cold sample 18; 200 values from 27.395 to 47.758, 1 outside
+    row rcomp_phase_margin, met on the schematic: 62.9637 deg (at least 55) at ss_cold
 
