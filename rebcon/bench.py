@@ -146,8 +146,8 @@ def split_supplies(text, rippled):
     """rebcon_core as rebcon_paths, each block on a supply pin of its own, and the line
     that places it in the fixture with the blocks in rippled on vdd and the rest on vq."""
     cells = netlist.subcircuits(text)
-    core, top = cells.get("rebcon_core"), cells.get("rebcon")
-    if core is None or top is None:
+    top = cells.get("rebcon")
+    if "rebcon_core" not in cells or top is None:
         raise SimulationError("cells/rebcon.spice has no rebcon_core or no rebcon")
     lines, inside = [], False
     for raw in text.splitlines():

@@ -17,6 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from .bench import PATH_BLOCKS, PATH_POINTS_MHZ
 from .model import RECORD_CURRENTS_UA
 from .sim import RECORDS, bench_names, read_run, samples, sim, verdicts
 from .spice import ROOT, SimulationError
@@ -307,12 +308,8 @@ def eye15():
     return 1 if failed else 0
 
 
-PATH_BLOCKS = ("bias", "ccbias", "ccii", "rcomp", "tia", "driver", "all")
-PATH_POINTS = (1, 10, 100)
-
-
 def psr_paths(corners=("tt", "ss_hot")):
-    """The psr_paths bench at tt and at the worst corner of the last supply-rejection run."""
+    """The psr_paths bench at tt and at ss_hot, the worst corner of supply rejection."""
     tasks = [("psr_paths", corner, BUILD / "psr_paths" / corner, {"config": RECORDS, "samples": 0})
              for corner in corners]
     lines = ["# Supply paths, block by block",
@@ -331,10 +328,10 @@ def psr_paths(corners=("tt", "ss_hot")):
             lines += [f"did not run: {values['error']}", ""]
             continue
         lines += [f"Trimmed code {values['code']:.0f}.", "",
-                  "| supply on | " + " | ".join(f"{point} MHz" for point in PATH_POINTS) + " |",
-                  "| --- |" + " --- |" * len(PATH_POINTS)]
-        for block in PATH_BLOCKS:
-            cells = [f"{values[f'{block}_{point}mhz_db']:.1f}" for point in PATH_POINTS]
+                  "| supply on | " + " | ".join(f"{point} MHz" for point in PATH_POINTS_MHZ) + " |",
+                  "| --- |" + " --- |" * len(PATH_POINTS_MHZ)]
+        for block in (*PATH_BLOCKS, "all"):
+            cells = [f"{values[f'{block}_{point}mhz_db']:.1f}" for point in PATH_POINTS_MHZ]
             lines.append(f"| {block} | " + " | ".join(cells) + " |")
         lines.append("")
     write_record("psr_paths.md", lines)
