@@ -5,7 +5,7 @@
 .subckt tia gate in out ptia vdd vss
 
 * input device
-* 0.95 mA at gm/Id 14, so Vgs sits near 0.5 V
+* wide, so Z sits low enough (0.42 to 0.53 V) for the conveyor's node m, which follows it
 xm1 out gate vss vss sg13_lv_nmos w=170u l=0.13u ng=34
 
 * current-source load
