@@ -1,4 +1,4 @@
-* rebcon conveyor's local loops by Tian's method: the mirror loop at the gate line, the level-shift servo at its output
+* rebcon conveyor's local loops by Tian's method: the boost loop at the shunt's gate, the level-shift servo at its output
 .include surround.spice
 .param vac=0 iac=0 vacs=0 iacs=0
 ipd junction 0 dc 0
@@ -7,7 +7,7 @@ ipd junction 0 dc 0
 * Each is measured with the other closed through its probe's 0 V source.
 xdut in out trim0 trim1 trim2 trim3 vdd 0 z z z sum sum gld probe plsd probes rebcon_core
 
-* mirror loop: return side gld (the drain of mcg), probe side gl (the mirror gates)
+* boost loop: return side gld (the mirror's gate line), probe side gl (the X shunt's gate)
 vprobe gld probe dc 0 ac {vac}
 iprobe 0 probe dc 0 ac {iac}
 
@@ -25,12 +25,12 @@ set wr_vecnames
 alterparam vac=1
 reset
 ac dec 40 1meg 30g
-wrdata mirror_voltage.txt v(probe) i(vprobe)
+wrdata boost_voltage.txt v(probe) i(vprobe)
 alterparam vac=0
 alterparam iac=1
 reset
 ac dec 40 1meg 30g
-wrdata mirror_current.txt v(probe) i(vprobe)
+wrdata boost_current.txt v(probe) i(vprobe)
 alterparam iac=0
 alterparam vacs=1
 reset

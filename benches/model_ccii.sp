@@ -26,8 +26,8 @@ vpin pad in dc 0
 
 * conveyor, string and their bias, wired as at the top level
 xbias nsink pcas pcore ptia pdrv vdd 0 bias
-xccb g gf nsf pff rn pl pls pls plsf nsink pcas pcore vdd 0 ccbias
-xccii in y z zb g gl gl gf nsf pff rn pl plsf vdd 0 ccii
+xccb g gf pff pls pls plsf nsink pcas pcore vdd 0 ccbias
+xccii in y z zb g gl gl gf pff plsf vdd 0 ccii
 xrcomp zb y trim0 trim1 trim2 trim3 vdd 0 rcomp
 cwzb zb 0 15f
 cwy y 0 15f

@@ -6,7 +6,7 @@
 
 * input device
 * replica of the tia input device at the same density, so no DC flows in xr2
-xm4 out gate vss vss sg13_lv_nmos w=170u l=0.13u ng=34
+xm4 out gate vss vss sg13_lv_nmos w=36u l=0.13u ng=9
 
 * current-source load
 * 19 fingers of the diode's unit for 0.95 mA, long for a high ro

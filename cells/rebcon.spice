@@ -6,8 +6,8 @@
 * is a port of its own too, so that the operating-point bench can read its dark current.
 .subckt rebcon_core in out trim0 trim1 trim2 trim3 vdd vss tia_gate z zc drv_gate drv_sum gld gl plsd pls
 xbias nsink pcas pcore ptia pdrv vdd vss bias
-xccb g gf nsf pff rn pl plsd pls plsf nsink pcas pcore vdd vss ccbias
-xccii in y zc zb g gld gl gf nsf pff rn pl plsf vdd vss ccii
+xccb g gf pff plsd pls plsf nsink pcas pcore vdd vss ccbias
+xccii in y zc zb g gld gl gf pff plsf vdd vss ccii
 xrcomp zb y trim0 trim1 trim2 trim3 vdd vss rcomp
 xtia tia_gate z tia_out ptia vdd vss tia
 xdriver tia_out drv_sum drv_gate out pdrv vdd vss driver

@@ -5,8 +5,8 @@
 .subckt tia gate in out ptia vdd vss
 
 * input device
-* wide, so Z sits low enough (0.42 to 0.53 V) for the conveyor's node m, which follows it
-xm1 out gate vss vss sg13_lv_nmos w=170u l=0.13u ng=34
+* narrow, so Z sits 0.13 V or more above X (0.50 to 0.59 V) for the shunt copies' cascode
+xm1 out gate vss vss sg13_lv_nmos w=36u l=0.13u ng=9
 
 * current-source load
 * 19 fingers of the diode's unit for 0.95 mA, long for a high ro
@@ -18,8 +18,8 @@ xm3 ptia ptia vdd vdd sg13_lv_pmos w=8u l=0.8u ng=1
 xcdec ptia vdd cap_cmim w=36.5u l=36.5u
 
 * feedback
-* 1.6 kOhm, sets the transimpedance
-xrf out in vss rppd w=1u l=6u b=0
+* 2.1 kOhm, sets the transimpedance
+xrf out in vss rppd w=1u l=8u b=0
 
 * wire loads, estimated
 * Z from the conveyor to the input device and Rf, 150 um

@@ -34,7 +34,7 @@ ROWS = (
     ("tia_phase_margin", "TIA loop phase margin", "", "deg", 0),
     ("rcomp_phase_margin", "Rcomp (input) loop phase margin", "trimmed code", "deg", 0),
     ("driver_phase_margin", "driver loop phase margin", "", "deg", 0),
-    ("local_loop_phase_margin", "mirror loop and level-shift servo phase margin", "the worse of the two", "deg", 0),
+    ("local_loop_phase_margin", "boost loop and level-shift servo phase margin", "the worse of the two", "deg", 0),
     ("x_level", "in (X) in the dark", "mid code", "V", 3),
     ("dark_current", "dark current from the conveyor into the TIA", "mid code, 20 mismatch samples", "uA", 1),
     ("model_bandwidth", "model bandwidth error", "model against transistors, same corner and code", "%", 1),

@@ -75,12 +75,12 @@ def loop(folder):
 
 
 def loop_local(folder):
-    """The conveyor's mirror loop and level-shift servo; pm_deg is the worse margin."""
+    """The conveyor's boost loop and level-shift servo; pm_deg is the worse margin."""
     values = {}
-    for name, probe in (("mirror", "probe"), ("servo", "probes")):
+    for name, probe in (("boost", "probe"), ("servo", "probes")):
         for key, value in tian(folder, name, probe).items():
             values[f"{name}_{key}"] = value
-    values["pm_deg"] = min(values["mirror_pm_deg"], values["servo_pm_deg"])
+    values["pm_deg"] = min(values["boost_pm_deg"], values["servo_pm_deg"])
     return values
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 # The chord at 27 C and 1.2 V reads about 2 Ohm below the 10 MHz value at tt, and the slow
 # cold corner drifts 10 Ohm above it, so the target sits below the window's centre.
-TARGET_OHM = 20.5
+TARGET_OHM = 26.0
 FORCE_A = 50e-6
 RESOLUTION_V = 50e-6
 CODES = 16

@@ -23,8 +23,8 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 xpd in junction 0 photodiode
 xbias nsink pcas pcore ptia pdrv vdd 0 bias
-xccb g gf nsf pff rn pl pls pls plsf nsink pcas pcore vdd 0 ccbias
-xccii in y z zb g gl gl gf nsf pff rn pl plsf vdd 0 ccii
+xccb g gf pff pls pls plsf nsink pcas pcore vdd 0 ccbias
+xccii in y z zb g gl gl gf pff plsf vdd 0 ccii
 * stand-in for rcomp
 rstring1 zb y 30
 rstring2 y 0 130

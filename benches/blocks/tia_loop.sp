@@ -29,8 +29,8 @@ etrim3 trim3 0 vdd 0 {bit3}
 * front end as in rebcon, with the photodiode dark
 xpd in junction 0 photodiode
 xbias nsink pcas pcore ptia pdrv vdd 0 bias
-xccb g gf nsf pff rn pl pls pls plsf nsink pcas pcore vdd 0 ccbias
-xccii in y z zb g gl gl gf nsf pff rn pl plsf vdd 0 ccii
+xccb g gf pff pls pls plsf nsink pcas pcore vdd 0 ccbias
+xccii in y z zb g gl gl gf pff plsf vdd 0 ccii
 xrcomp zb y trim0 trim1 trim2 trim3 vdd 0 rcomp
 
 * probes between the tia input node and the gate
