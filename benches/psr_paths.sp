@@ -19,6 +19,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1meg 100meg
-wrdata paths.txt v(out) v(vdd)
+wrdata paths.txt v(out) v(vdd) v(in)
 .endc
 .end

@@ -4,8 +4,7 @@
 .param v_start=0 t_ramp=1u
 ipd junction 0 dc 0
 
-* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
-.option klu
+* The default solver: KLU's operating point fails here at tt and falls back to the ramp's first point.
 
 .control
 set num_threads=1

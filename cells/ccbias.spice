@@ -71,10 +71,10 @@ xmd plsd plsd vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 * 3.8 pF dominant pole
 xcc oa vss cap_cmim w=50u l=50u
 xcp vdd pls cap_cmim w=25u l=25u
-* The main level shifter's gate is filtered again, at about 7 kHz, to keep the servo's
+* The main level shifter's gate is filtered again, at about 70 kHz, to keep the servo's
 * noise out of g. The replica takes pls directly, so the loop sees no extra pole. The
 * 38 pF holds plsf to vdd against the source's Cgd, since the source has no cascode.
-xrf pls plsf vss rppd w=0.5u l=1000u b=0
+xrf pls plsf vss rppd w=0.5u l=100u b=0
 xcf vdd plsf cap_cmim w=160u l=160u
 
 * wire loads, estimated

@@ -29,31 +29,31 @@ xrsh d gl vss rppd w=3u l=1.2u b=0
 * mirror diode and X shunt
 * The shunt's units carry half the diode's degeneration, because X is the lowest drain in
 * the mirror. T0 = gm(xsx)/gm(xmd) is about 1 at tt.
-xmd gl gl smd vss sg13_lv_nmos w=70u l=0.15u ng=14
+xmd gl gl smd vss sg13_lv_nmos w=140u l=0.15u ng=14
 xrmd smd vss vss rppd w=7u l=8u b=0
-xsx x gls ssx vss sg13_lv_nmos w=100u l=0.15u ng=10
+xsx x gls ssx vss sg13_lv_nmos w=200u l=0.15u ng=10
 xrsx ssx vss vss rppd w=5u l=5u b=0
 
 * Z: twice the diode and the shunt, and the twin of the top source
 * The shunt's copies sit under a cascode at the follower's density, whose gate is g
 * filtered, so dzs sits at X: 0.15 um devices copy about 45% per volt of drain voltage.
-xmz z gl smz vss sg13_lv_nmos w=140u l=0.15u ng=28
+xmz z gl smz vss sg13_lv_nmos w=280u l=0.15u ng=28
 xrmz smz vss vss rppd w=14u l=8u b=0
 xczs z gf dzs vss sg13_lv_nmos w=800u l=0.25u ng=80
-xmzs dzs gl smzs vss sg13_lv_nmos w=200u l=0.15u ng=20
+xmzs dzs gl smzs vss sg13_lv_nmos w=400u l=0.15u ng=20
 xrmzs smzs vss vss rppd w=10u l=5u b=0
 xrpz vdd spz vss rppd w=48u l=28u b=0
 xpz z pf spz vdd sg13_lv_pmos w=883.2u l=0.3u ng=48
 
-* ZB: half the diode and the shunt, the twin at half plus 8 units, fold into the string
+* ZB: 0.42 of the diode and the shunt, the twin at 0.42 plus 8 units, fold into the string
 * W must sit near 0.5 V for the copies, while the string holds ZB near 50 mV, so the
 * current passes through the common-gate xfb. The spare units keep xfb's pole above 1 GHz.
-xmb w gl smb vss sg13_lv_nmos w=35u l=0.15u ng=7
-xrmb smb vss vss rppd w=3.5u l=8u b=0
-xmbs w gl smbs vss sg13_lv_nmos w=50u l=0.15u ng=5
-xrmbs smbs vss vss rppd w=2.5u l=5u b=0
-xrpb vdd spb vss rppd w=20u l=28u b=0
-xpb w pf spb vdd sg13_lv_pmos w=368u l=0.3u ng=20
+xmb w gl smb vss sg13_lv_nmos w=60u l=0.15u ng=6
+xrmb smb vss vss rppd w=3u l=8u b=0
+xmbs w gl smbs vss sg13_lv_nmos w=80u l=0.15u ng=4
+xrmbs smbs vss vss rppd w=2u l=5u b=0
+xrpb vdd spb vss rppd w=18u l=28u b=0
+xpb w pf spb vdd sg13_lv_pmos w=331.2u l=0.3u ng=18
 * own n-well at w, so ZB has no junction to a supply-following well
 xfb zb vss w w sg13_lv_pmos w=32u l=0.13u ng=8
 

@@ -32,24 +32,26 @@ ISLAND_GAP = 4.0
 MAX_PART = 24.0
 TIE_EVERY = 5
 RPPD_MIN = 0.5
+# bodies apart, for the SalBlock around each (Sal.b)
+RPPD_SPACE = 0.85
 MIN_FINGER = 0.15
 
 # matched groups, each transistor with its own source resistor
-SOURCES = {"xpf": "xrpf", "xpcg": "xrcg", "xpz": "xrpz", "xpb": "xrpb"}
-MIRRORS = {"xmi": "xrmi", "xmz": "xrmz", "xmb": "xrmb"}
-SINKS = {"xsx": "xrsx", "xsz": "xrsz", "xir": "xrir"}
+SOURCES = {"xpt": "xrpt", "xpz": "xrpz", "xpb": "xrpb"}
+MIRRORS = {"xmd": "xrmd", "xmz": "xrmz", "xmb": "xrmb"}
+SHUNTS = {"xsx": "xrsx", "xmzs": "xrmzs", "xmbs": "xrmbs"}
 
 # tracks of each channel, bottom to top
 # A channel lists the nets of the row below it first, then the nets both rows share, then those of
 # the row above, so drops from the two sides can only cross where they carry a shared net.
-SOURCE_TRACKS = ["spf", "scg", "spz", "spb", "g", "plsf", "pl", "pf"]
-DRAIN_TRACKS = ["lsm", "m", "gd", "z", "w", "g", "vss", "y", "gf", "rn"]
-# The follower row's outputs and the NMOS row's drains meet on separate tracks joined by
-# jumpers, because the sinks' single-finger drains leave no room to step around a drop.
-OUTPUT_TRACKS = ["zb", "vss", "gld", "m", "x", "dz"]
-COPY_TRACKS = ["m", "x", "dz", "z", "w", "gl", "nsf"]
-MIRROR_TRACKS = ["smi", "smz", "smb"]
-SINK_TRACKS = ["sx", "ssz", "sir"]
+SOURCE_TRACKS = ["spt", "spz", "spb", "sls", "plsf", "pf"]
+DRAIN_TRACKS = ["g", "d", "z", "w", "vss", "y", "gf"]
+# The middle row's outputs and the NMOS row's drains meet on separate tracks joined by jumpers,
+# because the mirror's drops leave no room to step around one from below.
+OUTPUT_TRACKS = ["zb", "vss", "gl", "x", "dzs"]
+COPY_TRACKS = ["x", "dzs", "z", "w", "gl", "gls"]
+MIRROR_TRACKS = ["smd", "smz", "smb"]
+SHUNT_TRACKS = ["ssx", "smzs", "smbs"]
 
 ports, instances = read_subckt(NETLIST, "ccii")
 drawing = Drawing("ccii")
@@ -128,8 +130,8 @@ def units(group):
         width = transistor(name)[0]
         counts[name] = int(width / unit + 1e-6)
         pieces[name] = (name, unit, per_unit, *split_resistor(res, name, unit))
-        # The rest is drawn even where LVS would pass without it, because it is a deliberate trim
-        # of the current (a quarter unit on the Z sink twin).
+        # The rest is drawn even where LVS would pass without it, because a size off the grid of
+        # units is a deliberate trim of the current.
         rest = round((width - counts[name] * unit) / per_unit, 2) * per_unit
         if rest > 0.005:
             if rest / per_unit < MIN_FINGER:
@@ -322,13 +324,13 @@ def row_height(sizes):
 # unit groups
 source_counts, source_pieces = units(SOURCES)
 mirror_counts, mirror_pieces = units(MIRRORS)
-sink_counts, sink_pieces = units(SINKS)
-for group in (SOURCES, MIRRORS, SINKS):
+shunt_counts, shunt_pieces = units(SHUNTS)
+for group in (SOURCES, MIRRORS, SHUNTS):
     if len({transistor(name)[1] for name in group}) != 1:
         raise RuntimeError(f"every device of {list(group)} must have the same length")
 
 # single devices, split into parts
-single = {name: parts(name) for name in ("xlss", "xlsc", "xls", "xfb", "xmcg", "xfx", "xcz")}
+single = {name: parts(name) for name in ("xlss", "xls", "xfb", "xfx", "xczs")}
 
 
 def band_height(names, *groups):
@@ -341,19 +343,20 @@ def res_length(*groups):
     return max(piece[4] for pieces in groups for piece in pieces.values())
 
 
-source_height = band_height(["xlss", "xlsc"], source_pieces)
-middle_height = band_height(["xls", "xfb", "xmcg", "xfx", "xcz"])
+source_height = band_height(["xlss"], source_pieces)
+middle_height = band_height(["xls", "xfb", "xfx", "xczs"])
 mirror_height = band_height([], mirror_pieces)
-sink_height = band_height([], sink_pieces)
-source_res_length = res_length(source_pieces)
+shunt_height = band_height([], shunt_pieces)
+source_res_length = max(res_length(source_pieces), resistor("xrls")[1])
 mirror_res_length = res_length(mirror_pieces)
-sink_res_length = res_length(sink_pieces)
+shunt_res_length = res_length(shunt_pieces)
 
 
 # vertical stack, bottom to top
-# vdd runs along the bottom and vss along the top. The PMOS sources sit over their resistors, the
-# level shifter, follower, cascodes and common-gate fold in the middle, and the NMOS mirror and
-# sinks under theirs. The mirror's units are short, so its resistors start inside the row.
+# vdd runs along the bottom and vss along the top. The PMOS sources and the level shifter's source
+# sit over their resistors, the level shifter, the follower and the Z cascode in the middle, and the
+# NMOS mirror and shunt copies under theirs. The mirror's units are short, so its resistors start
+# beside the shunt row.
 def row_bottom(channel):
     return snap(channel.top + 1.7)
 
@@ -371,13 +374,13 @@ middle_y = row_bottom(drain_tracks)
 output_bottom = row_top(middle_y, middle_height)
 output_tracks = Channel(OUTPUT_TRACKS, output_bottom)
 copy_tracks = Channel(COPY_TRACKS, output_tracks.top)
-sink_y = row_bottom(copy_tracks)
-mirror_tracks = Channel(MIRROR_TRACKS, row_top(sink_y, mirror_height))
+nmos_y = row_bottom(copy_tracks)
+mirror_tracks = Channel(MIRROR_TRACKS, row_top(nmos_y, mirror_height))
 mirror_res_y = snap(mirror_tracks.top + 1.0)
-sink_tracks = Channel(SINK_TRACKS, row_top(sink_y, sink_height))
-sink_res_y = snap(sink_tracks.top + 1.0)
-vss_rail = Channel(["vss"], max(mirror_res_y + mirror_res_length, sink_res_y + sink_res_length) + 0.8, RAIL)
-channels = [vdd_rail, vss_rail, source_tracks, drain_tracks, output_tracks, copy_tracks, mirror_tracks, sink_tracks]
+shunt_tracks = Channel(SHUNT_TRACKS, row_top(nmos_y, shunt_height))
+shunt_res_y = snap(shunt_tracks.top + 1.0)
+vss_rail = Channel(["vss"], max(mirror_res_y + mirror_res_length, shunt_res_y + shunt_res_length) + 0.8, RAIL)
+channels = [vdd_rail, vss_rail, source_tracks, drain_tracks, output_tracks, copy_tracks, mirror_tracks, shunt_tracks]
 
 
 def centroid_row(row, kind_, height, counts, pieces, tie, res_y, groups, tracks, source_side):
@@ -390,14 +393,25 @@ def centroid_row(row, kind_, height, counts, pieces, tie, res_y, groups, tracks,
     tie_y, net, rail, well = tie
     gate_tracks, drain_side, source_side_tracks = tracks
     half, middle = centroid(counts, [item for item in pieces if item not in counts])
+    reach = row.cursor
+
+    # Units step further apart where their resistors are wider than the row's pitch.
+    spread = 0.0
+    for name, width, fingers, res_width, _ in pieces.values():
+        left, _, right, _ = drawing.extent(kind_, "Activ", w=um(width), l=um(transistor(name)[1]), ng=str(fingers))
+        spread = max(spread, snap(res_width + RPPD_SPACE - (right - left + GAP + OVERHANG) + 0.004))
     for item in with_ties(half, middle):
         if item == "tie":
+            # A resistor can be wider than its unit, so the tie steps right to keep its drop clear.
+            row.cursor = max(row.cursor, math.ceil((reach + SPACE + (WIRE - TIE) / 2) * 200 + 0.5) / 200)
             drop(row.tie(height, well=well), tie_y, net, rail)
             continue
         name, width, fingers, res_width, res_length_ = pieces[list(groups)[0] if item == "dummy" else item]
         device = row.mos(kind_, width, transistor(name)[1], fingers)
+        row.cursor += spread
         source_bar = device.high if source_side == "high" else device.low
         centre = (source_bar[0] + source_bar[2]) / 2
+        reach = centre + res_width / 2
         if item == "dummy":
             strap(device)
             rppd(centre, res_y, res_width, res_length_, shorted=net)
@@ -436,7 +450,30 @@ def single_device(name, kind_, row, low, gate_tracks, low_tracks, high_tracks, t
     return devices
 
 
-# PMOS row: the level shifter's source and cascode, then the fold sources on pf
+def upright(name, centre, bottom, low, low_tracks, high_tracks, width=None):
+    """A resistor standing from y = bottom, each head strapped at its full width to its net's track.
+
+    width draws a parallel piece of the resistor at the same length.
+    """
+    full_width, length, _ = resistor(name)
+    width = width or full_width
+    high = far_end(name, low)
+    heads = rppd(centre, bottom, width, length)
+    left, right = centre - width / 2 + 0.02, centre + width / 2 - 0.02
+    for net, head, channel in ((low, heads[0], low_tracks), (high, heads[1], high_tracks)):
+        track = channel.y[net]
+        reach = track + (TRACK if track > head else -TRACK) / 2
+        drawing.box("Metal1", left, head, right, reach)
+        runs.append(("Metal1", centre, min(head, track), max(head, track), width, net))
+        count = max(1, int((right - left - WIRE) / 1.0) + 1)
+        for index in range(count):
+            x = snap(left + WIRE / 2 + (right - left - WIRE) * (index + 0.5) / count)
+            drawing.via(x, track, "Metal1", "Metal2")
+            channel.reach(net, x)
+    return centre + width / 2
+
+
+# PMOS row: the level shifter's source, then the matched sources on pf
 row = Row(0.0, source_y)
 
 
@@ -444,17 +481,23 @@ def source_tie():
     drop(row.tie(source_height, well=True), source_y + 0.3, "vdd", vdd_rail)
 
 
-single_device("xlss", "pmos", row, "vdd", source_tracks, vdd_rail, drain_tracks, source_tie)
-cascode = single_device("xlsc", "pmos", row, "g", source_tracks, source_tracks, drain_tracks, source_tie)
+shifter_source = single_device("xlss", "pmos", row, "sls", source_tracks, source_tracks, drain_tracks, source_tie)
 centroid_row(row, "pmos", source_height, source_counts, source_pieces, (source_y + 0.3, "vdd", vdd_rail, True),
              source_res_y, SOURCES, (source_tracks, drain_tracks, source_tracks), "low")
 source_right = row.cursor
 drawing.box("NWell", -1.0, source_y - 1.0, source_right, source_y + source_height + 1.0)
-jump("g", cascode[0].gate[0], source_tracks, drain_tracks)
+
+# The level shifter's source resistor is split with the device, a piece under each part, so that
+# it stays clear of the tie drops between them. The pieces sit high, so that the long straps are
+# on vdd and sls carries little wiring capacitance.
+for device, (part_width, _) in zip(shifter_source, single["xlss"]):
+    piece_width, length = split_resistor("xrls", "xlss", part_width)
+    upright("xrls", snap(device.centre), snap(source_res_y + source_res_length - length), "vdd", vdd_rail,
+            source_tracks, piece_width)
 
 
-# middle row: the level shifter and the common-gate fold in their own wells, then the mirror loop
-# device, the follower and the Z cascode
+# middle row: the level shifter and the common-gate fold in their own wells, then the follower and
+# the Z cascode
 row = Row(0.0, middle_y)
 
 
@@ -477,41 +520,41 @@ def middle_tie():
 
 island("xls", "g")
 fold = island("xfb", "w")
-loop = single_device("xmcg", "nmos", row, "gd", drain_tracks, drain_tracks, output_tracks, middle_tie)
-follower = single_device("xfx", "nmos", row, "m", drain_tracks, drain_tracks, output_tracks, middle_tie)
-z_cascode = single_device("xcz", "nmos", row, "z", drain_tracks, drain_tracks, output_tracks, middle_tie)
+follower = single_device("xfx", "nmos", row, "d", drain_tracks, drain_tracks, output_tracks, middle_tie)
+cascode = single_device("xczs", "nmos", row, "z", drain_tracks, drain_tracks, output_tracks, middle_tie)
 middle_tie()
 
-# loop resistor upright beside the Z cascode, gd below and gld above
-width, length, ends = resistor("xrgd")
-if set(ends) != {"gd", "gld"}:
-    raise RuntimeError(f"xrgd joins {ends}, not gd and gld")
-res_centre = snap(row.cursor + 1.0 + width / 2)
-res_bottom = snap((drain_tracks.top + output_bottom - length) / 2)
-low_head, high_head = rppd(res_centre, res_bottom, width, length)
-drop(res_centre, low_head, "gd", drain_tracks)
-drop(res_centre, high_head, "gld", output_tracks)
-middle_right = res_centre + width / 2 + GAP
+# level shift to the diode, upright beside the cascode with d below and gl above
+# It moves right until its drops miss those coming up from the PMOS row.
+width, length, _ = resistor("xrsh")
+bottom = snap((drain_tracks.top + output_bottom - length) / 2)
+for step in range(400):
+    centre = snap(row.cursor + 1.0 + width / 2 + step * 0.05)
+    if (clear("Metal1", centre, bottom - 0.28, drain_tracks.y["d"], width, "d")
+            and clear("Metal1", centre, bottom + length + 0.28, output_tracks.y["gl"], width, "gl")):
+        break
+else:
+    raise RuntimeError("no room for xrsh beside the middle row")
+middle_right = upright("xrsh", centre, bottom, "d", drain_tracks, output_tracks) + GAP
 
-# shared nets between the PMOS drains and the output channel
+# shared nets between the PMOS drains and the lower channels
 jump("w", fold[0].gate[0], drain_tracks, copy_tracks)
 jump("vss", fold[0].gate[0], drain_tracks, output_tracks)
-jump("m", (loop[-1].right + follower[0].gate[0]) / 2, drain_tracks, output_tracks)
-jump("z", z_cascode[0].gate[0], drain_tracks, copy_tracks)
+jump("z", cascode[0].gate[0], drain_tracks, copy_tracks)
 
 
-# NMOS row: the regulated mirror on gl, then the sinks on nsf
-row = Row(0.0, sink_y)
+# NMOS row: the mirror on gl, then the shunt and its copies
+row = Row(0.0, nmos_y)
 centroid_row(row, "nmos", mirror_height, mirror_counts, mirror_pieces,
-             (sink_y + mirror_height - 0.3, "vss", vss_rail, False), mirror_res_y, MIRRORS,
+             (nmos_y + mirror_height - 0.3, "vss", vss_rail, False), mirror_res_y, MIRRORS,
              (copy_tracks, copy_tracks, mirror_tracks), "high")
-centroid_row(row, "nmos", sink_height, sink_counts, sink_pieces,
-             (sink_y + sink_height - 0.3, "vss", vss_rail, False), sink_res_y, SINKS,
-             (copy_tracks, copy_tracks, sink_tracks), "high")
-sink_right = row.cursor
+centroid_row(row, "nmos", shunt_height, shunt_counts, shunt_pieces,
+             (nmos_y + shunt_height - 0.3, "vss", vss_rail, False), shunt_res_y, SHUNTS,
+             (copy_tracks, copy_tracks, shunt_tracks), "high")
+nmos_right = row.cursor
 
 # output tracks joined to the copies' tracks
-for net in ("m", "x", "dz"):
+for net in ("gl", "x", "dzs"):
     lower, upper = output_tracks.spans[net], copy_tracks.spans[net]
     jump(net, (max(lower[0], upper[0]) + min(lower[1], upper[1])) / 2, output_tracks, copy_tracks)
 
@@ -520,29 +563,8 @@ for x in output_tracks.spans["vss"]:
     jump("vss", x, output_tracks, vss_rail)
 
 
-# loop capacitor right of the PMOS and middle rows, top plate on gd, bottom plate on gld
-nets, model, params = instances["xcgd"]
-if model != "cap_cmim":
-    raise RuntimeError(f"xcgd is a {model}, not a cap_cmim")
-top_plate, bottom_plate = nets[:2]
-cap_width, cap_length = size_um(params["w"]), size_um(params["l"])
-cap_via = snap(max(source_right, middle_right) + 2.0)
-cap_left = snap(cap_via + 3.0)
-top_y = drain_tracks.y[top_plate]
-bottom_y = output_tracks.y[bottom_plate]
-cap_bottom = snap((top_y + bottom_y - cap_length) / 2)
-drawing.place("cmim", cap_left, cap_bottom, w=um(cap_width), l=um(cap_length))
-cap_centre = (cap_left + cap_width / 2, cap_bottom + cap_length / 2)
-drawing.via(cap_via, top_y, "Metal2", "TopMetal1", columns=2, rows=2)
-drawing.wire("TopMetal1", [(cap_via, top_y), (cap_centre[0], top_y), cap_centre], 2.0)
-drawing.via(cap_via, bottom_y, "Metal2", "Metal5", columns=2, rows=2)
-drawing.wire("Metal5", [(cap_via, bottom_y), (cap_centre[0], bottom_y), cap_centre], 2.0)
-drain_tracks.reach(top_plate, cap_via)
-output_tracks.reach(bottom_plate, cap_via)
-cap_right = cap_left + cap_width + 1.0
-
 # rails across the cell
-right = max(source_right, middle_right, sink_right, cap_right)
+right = max(source_right, middle_right, nmos_right)
 for rail, net in ((vdd_rail, "vdd"), (vss_rail, "vss")):
     rail.reach(net, 0.0)
     rail.reach(net, right)

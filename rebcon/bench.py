@@ -8,6 +8,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import figures, measure, netlist
 from .deck import build, check_code, signoff_inputs
 from .spice import ROOT, SimulationError, run, table
@@ -179,8 +181,22 @@ def split_supplies(text, rippled):
     return "\n".join(lines)
 
 
+# photodiode model as the bench places it: 10 Ohm and 1 nH in series with 10 pF
+BOND_OHM, BOND_H, JUNCTION_F = 10.0, 1e-9, 10e-12
+
+
+def photodiode_admittance(freq):
+    omega = 2j * np.pi * np.asarray(freq)
+    return 1 / (BOND_OHM + omega * BOND_H + 1 / (omega * JUNCTION_F))
+
+
 def supply_paths(header, netlist_path, folder):
-    """Supply to output at 1, 10 and 100 MHz with the ripple on each block's own pin alone, and on all."""
+    """Supply to output at 1, 10 and 100 MHz with the ripple on each block's own pin alone, and on all.
+
+    The run with every block rippled is split into the X path, X times the photodiode's
+    admittance times the transimpedance (from the ac deck at the same code), and the rest,
+    the complex difference.
+    """
     code, values = tester_code(header, netlist_path, folder)
     deck = build(ROOT / "benches" / "psr_paths.sp", header, netlist_path, code=code)
     if deck.count("* PATHS\n") != 1:
@@ -189,10 +205,21 @@ def supply_paths(header, netlist_path, folder):
     for name, rippled in [*((block, (block,)) for block in PATH_BLOCKS), ("all", PATH_BLOCKS)]:
         text = deck.replace("* PATHS\n", split_supplies(wiring, rippled) + "\n")
         run(text.replace("wrdata paths.txt", f"wrdata paths_{name}.txt"), folder, f"paths_{name}")
-        freq, out, supply = figures.read(folder, f"paths_{name}.txt", "v(out)", "v(vdd)")
+        freq, out, supply, x = figures.read(folder, f"paths_{name}.txt", "v(out)", "v(vdd)", "v(in)")
         for point in PATH_POINTS_MHZ:
             gain = measure.at(freq, out / supply, point * 1e6)
             values[f"{name}_{point}mhz_db"] = measure.db(abs(gain))
+
+    run(build(ROOT / "benches" / "ac.sp", header, netlist_path, code=code), folder, "ac")
+    ac_freq, transimpedance = figures.read(folder, "ac.txt", "v(out)")
+    for point in PATH_POINTS_MHZ:
+        hertz = point * 1e6
+        total = measure.at(freq, out / supply, hertz)
+        x_ripple = measure.at(freq, x / supply, hertz)
+        x_path = x_ripple * photodiode_admittance(hertz) * measure.at(ac_freq, transimpedance, hertz)
+        values[f"x_{point}mhz_db"] = measure.db(x_ripple)
+        values[f"xpath_{point}mhz_db"] = measure.db(x_path)
+        values[f"rest_{point}mhz_db"] = measure.db(total - x_path)
     return values
 
 

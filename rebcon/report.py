@@ -318,7 +318,9 @@ def psr_paths(corners=("tt", "ss_hot")):
              "benches/records.toml through `signoff sim`, at the tester's trimmed code, nominal devices, the",
              "drawn cells as extracted. Each row ripples one block's own supply pin and holds every other",
              "block on a quiet supply of the same source resistance; the trim pins follow the rippling",
-             "supply in every row. Gain from the supply to the output in dB.",
+             "supply in every row. Gain from the supply to the output in dB. The X path is the ripple at X",
+             "times the photodiode model's series admittance (10 Ohm, 1 nH, 10 pF) times the transimpedance",
+             "of the ac deck at the same code; the rest is the complex difference from the whole output.",
              ""]
     failed = False
     for (_, corner, _, _), values in run_all(tasks):
@@ -333,6 +335,12 @@ def psr_paths(corners=("tt", "ss_hot")):
         for block in (*PATH_BLOCKS, "all"):
             cells = [f"{values[f'{block}_{point}mhz_db']:.1f}" for point in PATH_POINTS_MHZ]
             lines.append(f"| {block} | " + " | ".join(cells) + " |")
+        lines += ["", "The run with every block rippled, split at X:", "",
+                  "| | " + " | ".join(f"{point} MHz" for point in PATH_POINTS_MHZ) + " |",
+                  "| --- |" + " --- |" * len(PATH_POINTS_MHZ)]
+        for key, label in (("x", "supply to X"), ("xpath", "X path at the output"), ("rest", "the rest at the output")):
+            cells = [f"{values[f'{key}_{point}mhz_db']:.1f}" for point in PATH_POINTS_MHZ]
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
         lines.append("")
     write_record("psr_paths.md", lines)
     return 1 if failed else 0

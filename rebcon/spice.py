@@ -10,8 +10,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+# "source stepping failed" is ngspice's last word before it silently takes a transient's
+# first point as the operating point, which leaves slow filter nodes unsettled.
 FATAL = re.compile(r"^(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                   r"no such vector|is not available", re.IGNORECASE)
+                   r"no such vector|is not available|source stepping failed", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):

@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -186,3 +187,20 @@ def test_a_failing_deck_without_klu_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         spice.run("* t\n.end\n", tmp_path, "t")
     assert len(calls) == 1
+
+
+def fake_ngspice(monkeypatch, tmp_path, log):
+    monkeypatch.setattr(spice, "prepare", lambda folder: tmp_path)
+    monkeypatch.setattr(spice.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout=log, stderr=""))
+
+
+def test_a_failed_operating_point_fails_the_run(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path, "Note: Starting source stepping\nWarning: source stepping failed\nv = 1\n")
+    with pytest.raises(spice.SimulationError, match="source stepping failed"):
+        spice._run_once("* t\n.end\n", tmp_path, "t")
+
+
+def test_source_stepping_that_converges_passes(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, tmp_path, "Note: Starting source stepping\nSupplies reduced to   0.0000%\nv = 1\n")
+    assert "v = 1" in spice._run_once("* t\n.end\n", tmp_path, "t")
