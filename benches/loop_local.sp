@@ -15,8 +15,7 @@ iprobe 0 probe dc 0 ac {iac}
 vprobes plsd probes dc 0 ac {vacs}
 iprobes 0 probes dc 0 ac {iacs}
 
-* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
-.option klu
+* The default solver: KLU's operating point fails here at tt and falls back to a transient's first point.
 
 .control
 set num_threads=1

@@ -3,8 +3,7 @@
 .param code=8
 ipd junction 0 dc 0
 
-* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
-.option klu
+* The default solver: KLU's operating point fails here at tt and falls back to a transient's first point.
 
 .control
 set num_threads=1

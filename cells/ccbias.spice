@@ -48,7 +48,7 @@ xcg gf vss cap_cmim w=26u l=26u
 * Level shifter and follower at 1/20, each with the main device's finger width: at
 * l = 0.13u a 3.3u and a 22u finger differ by 80 mV of Vsg. The replica's Y is vss,
 * since the main Y sits only the spare units' drop above it.
-xlsr vss vss gr gr sg13_lv_pmos w=5u l=0.13u ng=1
+xlsr vss vss gr gr sg13_lv_pmos w=5u l=0.16u ng=1
 xrlsr vdd slsr vss rppd w=1u l=4u b=0
 xlsrs gr pls slsr vdd sg13_lv_pmos w=40u l=0.5u ng=2
 xfxr vdd gr xr vss sg13_lv_nmos w=20u l=0.25u ng=2

@@ -8,7 +8,7 @@
 * level shifter
 * Own n-well at g, so supply ripple cannot reach g through the body.
 * Vsg near 0.6 V: g sits at X plus the follower's Vgs, and Y a few mV above vss
-xls vss y g g sg13_lv_pmos w=100u l=0.13u ng=20
+xls vss y g g sg13_lv_pmos w=100u l=0.16u ng=20
 * The servo sets 0.9 mA at ss_cold to 2.8 mA at ff_hot. No cascode, because a cascode's
 * gate line cannot follow that range at 1.08 V; long, for its drain conductance.
 xrls vdd sls vss rppd w=20u l=4u b=0
@@ -34,7 +34,8 @@ xrmd smd vss vss rppd w=7u l=8u b=0
 xsx x gls ssx vss sg13_lv_nmos w=200u l=0.15u ng=10
 xrsx ssx vss vss rppd w=5u l=5u b=0
 
-* Z: twice the diode and the shunt, and the twin of the top source
+* Z: twice the diode and the shunt, and the twin of the top source at twice it plus one
+* unit, which takes out the copies' mean offset (about 25 uA at tt)
 * The shunt's copies sit under a cascode at the follower's density, whose gate is g
 * filtered, so dzs sits at X: 0.15 um devices copy about 45% per volt of drain voltage.
 xmz z gl smz vss sg13_lv_nmos w=280u l=0.15u ng=28
@@ -42,8 +43,8 @@ xrmz smz vss vss rppd w=14u l=8u b=0
 xczs z gf dzs vss sg13_lv_nmos w=800u l=0.25u ng=80
 xmzs dzs gl smzs vss sg13_lv_nmos w=400u l=0.15u ng=20
 xrmzs smzs vss vss rppd w=10u l=5u b=0
-xrpz vdd spz vss rppd w=48u l=28u b=0
-xpz z pf spz vdd sg13_lv_pmos w=883.2u l=0.3u ng=48
+xrpz vdd spz vss rppd w=49u l=28u b=0
+xpz z pf spz vdd sg13_lv_pmos w=901.6u l=0.3u ng=49
 
 * ZB: 0.42 of the diode and the shunt, the twin at 0.42 plus 8 units, fold into the string
 * W must sit near 0.5 V for the copies, while the string holds ZB near 50 mV, so the

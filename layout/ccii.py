@@ -32,7 +32,7 @@ ISLAND_GAP = 4.0
 MAX_PART = 24.0
 TIE_EVERY = 5
 RPPD_MIN = 0.5
-# bodies apart, for the SalBlock around each (Sal.b)
+# rppd bodies apart, for the SalBlock around each (Sal.b)
 RPPD_SPACE = 0.85
 MIN_FINGER = 0.15
 
@@ -47,7 +47,8 @@ SHUNTS = {"xsx": "xrsx", "xmzs": "xrmzs", "xmbs": "xrmbs"}
 SOURCE_TRACKS = ["spt", "spz", "spb", "sls", "plsf", "pf"]
 DRAIN_TRACKS = ["g", "d", "z", "w", "vss", "y", "gf"]
 # The middle row's outputs and the NMOS row's drains meet on separate tracks joined by jumpers,
-# because the mirror's drops leave no room to step around one from below.
+# because the NMOS row's units drop a wire every few um and leave no room to step around a drop
+# from below.
 OUTPUT_TRACKS = ["zb", "vss", "gl", "x", "dzs"]
 COPY_TRACKS = ["x", "dzs", "z", "w", "gl", "gls"]
 MIRROR_TRACKS = ["smd", "smz", "smb"]
@@ -399,11 +400,11 @@ def centroid_row(row, kind_, height, counts, pieces, tie, res_y, groups, tracks,
     spread = 0.0
     for name, width, fingers, res_width, _ in pieces.values():
         left, _, right, _ = drawing.extent(kind_, "Activ", w=um(width), l=um(transistor(name)[1]), ng=str(fingers))
-        spread = max(spread, snap(res_width + RPPD_SPACE - (right - left + GAP + OVERHANG) + 0.004))
+        spread = max(spread, snap(res_width + RPPD_SPACE - (right - left + GAP + OVERHANG) + 0.005))
     for item in with_ties(half, middle):
         if item == "tie":
             # A resistor can be wider than its unit, so the tie steps right to keep its drop clear.
-            row.cursor = max(row.cursor, math.ceil((reach + SPACE + (WIRE - TIE) / 2) * 200 + 0.5) / 200)
+            row.cursor = max(row.cursor, snap(reach + SPACE + (WIRE - TIE) / 2 + 0.005))
             drop(row.tie(height, well=well), tie_y, net, rail)
             continue
         name, width, fingers, res_width, res_length_ = pieces[list(groups)[0] if item == "dummy" else item]
