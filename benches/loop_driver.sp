@@ -10,8 +10,7 @@ xdut in out trim0 trim1 trim2 trim3 vdd 0 z z z probe sum gl gl pls pls rebcon_c
 vprobe sum probe dc 0 ac {vac}
 iprobe 0 probe dc 0 ac {iac}
 
-* KLU halves the time of the extracted runs. The noise decks keep the default solver, which .noise needs.
-.option klu
+* The default solver: KLU's operating point falls back to a transient's first point on this macro.
 
 .control
 set num_threads=1

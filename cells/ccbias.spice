@@ -31,7 +31,7 @@ xcvr vref vss cap_cmim w=73u l=73u
 * pf line
 * One unit of the PMOS sources: the top source and its twins at Z and ZB are whole
 * numbers of this diode, with the same drop across the same rppd length.
-xrpf vdd pft vss rppd w=1u l=28u b=0
+xrpf vdd pft vss rppd w=1u l=27u b=0
 xmpf pf pf pft vdd sg13_lv_pmos w=18.4u l=0.3u ng=1
 xmpfs pf nsink vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 * Filtered to vdd at 0.3 MHz: the line's noise and ripple move every source together, and

@@ -19,12 +19,12 @@ xlss g plsf sls vdd sg13_lv_pmos w=800u l=0.5u ng=40
 xfx d g x vss sg13_lv_nmos w=400u l=0.25u ng=40
 
 * top source, 24 units of pf
-xrpt vdd spt vss rppd w=24u l=28u b=0
+xrpt vdd spt vss rppd w=24u l=27u b=0
 xpt d pf spt vdd sg13_lv_pmos w=441.6u l=0.3u ng=24
 
 * level shift from d to the mirror's diode
-* 40 mV at tt, so the follower keeps its margin at ff_hot
-xrsh d gl vss rppd w=3u l=1.2u b=0
+* 80 mV at tt, so the follower keeps its margin at ff_hot
+xrsh d gl vss rppd w=3u l=2.6u b=0
 
 * mirror diode and X shunt
 * The shunt's units carry half the diode's degeneration, because X is the lowest drain in
@@ -38,12 +38,14 @@ xrsx ssx vss vss rppd w=5u l=5u b=0
 * unit, which takes out the copies' mean offset (about 25 uA at tt)
 * The shunt's copies sit under a cascode at the follower's density, whose gate is g
 * filtered, so dzs sits at X: 0.15 um devices copy about 45% per volt of drain voltage.
+* The cascode is 0.235 um long because the halo makes Vth fall with length here. That
+* splits the room at ff_hot evenly between the cascode and the copy below it.
 xmz z gl smz vss sg13_lv_nmos w=280u l=0.15u ng=28
 xrmz smz vss vss rppd w=14u l=8u b=0
-xczs z gf dzs vss sg13_lv_nmos w=800u l=0.25u ng=80
+xczs z gf dzs vss sg13_lv_nmos w=800u l=0.235u ng=80
 xmzs dzs gl smzs vss sg13_lv_nmos w=400u l=0.15u ng=20
 xrmzs smzs vss vss rppd w=10u l=5u b=0
-xrpz vdd spz vss rppd w=49u l=28u b=0
+xrpz vdd spz vss rppd w=49u l=27u b=0
 xpz z pf spz vdd sg13_lv_pmos w=901.6u l=0.3u ng=49
 
 * ZB: 0.42 of the diode and the shunt, the twin at 0.42 plus 8 units, fold into the string
@@ -53,7 +55,7 @@ xmb w gl smb vss sg13_lv_nmos w=60u l=0.15u ng=6
 xrmb smb vss vss rppd w=3u l=8u b=0
 xmbs w gl smbs vss sg13_lv_nmos w=80u l=0.15u ng=4
 xrmbs smbs vss vss rppd w=2u l=5u b=0
-xrpb vdd spb vss rppd w=18u l=28u b=0
+xrpb vdd spb vss rppd w=18u l=27u b=0
 xpb w pf spb vdd sg13_lv_pmos w=331.2u l=0.3u ng=18
 * own n-well at w, so ZB has no junction to a supply-following well
 xfb zb vss w w sg13_lv_pmos w=32u l=0.13u ng=8

@@ -32,7 +32,7 @@ ISLAND_GAP = 4.0
 MAX_PART = 24.0
 TIE_EVERY = 5
 RPPD_MIN = 0.5
-# rppd bodies apart, for the SalBlock around each (Sal.b)
+# from an rppd body to another or to a tie, for the blocks around it (Sal.b, EXTB.c)
 RPPD_SPACE = 0.85
 MIN_FINGER = 0.15
 
@@ -443,6 +443,9 @@ def single_device(name, kind_, row, low, gate_tracks, low_tracks, high_tracks, t
     for width, count in single[name]:
         if tie:
             tie()
+        # The part steps right until its gate drop misses the wires coming up from the row below.
+        while not clear("Metal1", snap(row.cursor + OVERHANG) - 0.9, row.y, gate_tracks.y[gate], WIRE, gate):
+            row.cursor += 0.05
         device = row.mos(kind_, width, length, count)
         devices.append(device)
         drop(*device.gate, gate, gate_tracks)
@@ -521,22 +524,24 @@ def middle_tie():
 
 island("xls", "g")
 fold = island("xfb", "w")
-follower = single_device("xfx", "nmos", row, "d", drain_tracks, drain_tracks, output_tracks, middle_tie)
-cascode = single_device("xczs", "nmos", row, "z", drain_tracks, drain_tracks, output_tracks, middle_tie)
-middle_tie()
 
-# level shift to the diode, upright beside the cascode with d below and gl above
-# It moves right until its drops miss those coming up from the PMOS row.
+# level shift to the diode, upright between the wells and the follower with d below and gl above
+# It moves right until its straps miss the drops coming up from the PMOS row.
 width, length, _ = resistor("xrsh")
 bottom = snap((drain_tracks.top + output_bottom - length) / 2)
-for step in range(400):
-    centre = snap(row.cursor + 1.0 + width / 2 + step * 0.05)
+for step in range(4000):
+    centre = snap(row.cursor + width / 2 + step * 0.05)
     if (clear("Metal1", centre, bottom - 0.28, drain_tracks.y["d"], width, "d")
             and clear("Metal1", centre, bottom + length + 0.28, output_tracks.y["gl"], width, "gl")):
         break
 else:
-    raise RuntimeError("no room for xrsh beside the middle row")
-middle_right = upright("xrsh", centre, bottom, "d", drain_tracks, output_tracks) + GAP
+    raise RuntimeError("no room for xrsh in the middle row")
+row.cursor = upright("xrsh", centre, bottom, "d", drain_tracks, output_tracks) + RPPD_SPACE
+
+follower = single_device("xfx", "nmos", row, "d", drain_tracks, drain_tracks, output_tracks, middle_tie)
+cascode = single_device("xczs", "nmos", row, "z", drain_tracks, drain_tracks, output_tracks, middle_tie)
+middle_tie()
+middle_right = row.cursor
 
 # shared nets between the PMOS drains and the lower channels
 jump("w", fold[0].gate[0], drain_tracks, copy_tracks)

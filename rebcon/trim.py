@@ -2,9 +2,9 @@
 
 from dataclasses import dataclass, field
 
-# The chord at 27 C and 1.2 V reads about 2 Ohm below the 10 MHz value at tt, and the slow
-# cold corner drifts 10 Ohm above it, so the target sits below the window's centre.
-TARGET_OHM = 26.0
+# A trimmed die drifts about 8 Ohm up at ss_hot and 4 Ohm down at ff_cold, so the target
+# sits below the window's centre.
+TARGET_OHM = 28.0
 FORCE_A = 50e-6
 RESOLUTION_V = 50e-6
 CODES = 16
