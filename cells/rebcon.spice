@@ -1,7 +1,7 @@
 * rebcon: optical receiver front end, top level wiring
 
 * Every local feedback loop has its two sides on ports of rebcon_core: the TIA's and the
-* driver's input gates, the conveyor's mirror loop and its level-shift servo. rebcon
+* driver's input gates, the conveyor's boost loop and its level-shift servo. rebcon
 * closes them all, and the loop benches open one at a time. The conveyor's Z output (zc)
 * is a port of its own too, so that the operating-point bench can read its dark current.
 .subckt rebcon_core in out trim0 trim1 trim2 trim3 vdd vss tia_gate z zc drv_gate drv_sum gld gl plsd pls

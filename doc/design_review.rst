@@ -343,3 +343,142 @@ the Z sink twin carries a quarter unit more.
      - The follower keeps about 0.6 mA at tt (1/gm near 80 Ohm); every code keeps Re(Zin)
        positive in the recorded 16-code sweep.
      - ``make codes``; ``rcomp_phase_margin``; ``noise``
+
+Review of the third revision
+----------------------------
+
+The third revision makes X a flipped voltage follower on a ground-referred NMOS mirror:
+one constant PMOS source feeds the follower's drain, the current that the follower does
+not pass goes through a level-shift resistor into the mirror's diode, and the X shunt is
+the mirror's second input, so the fold source, the Z sink twin and the mirror loop of the
+second revision are gone. Its text, with the budgets and a first set of sizes, was given
+with the specification alone to one reviewer with no part in it, before the revision was
+built. The reviewer worked by hand calculation and ran no simulator. Its findings are T1
+to T8. The plan's own review of the direction (R20 to R24) follows them, each with the
+test or run that covers it.
+
+The revision was built from that text with these differences, which were not reviewed
+again: the level shifter's source has no cascode and is 800 um wide and 0.5 um long over
+a 20 um by 4 um rppd; the level shift from d to the mirror's diode is 80 mV at tt; the Z
+twin is twice the top source plus one unit; the TIA's input device is 36 um wide and its
+feedback resistor 2.1 kOhm; the Z cascode is 0.235 um long; and the PMOS sources' rppd is
+27 um long.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - At 105 C and 1.08 V the level shifter's source and its replica have no room once
+       the servo raises their current for a slow NMOS follower (sf and fs at the hot end).
+     - blocks the saturation row at the crossings
+     - The source was widened to 800 um and its rppd shortened, so its Vdsat and drop
+       fall at the highest current. The reviewer's alternative, AC coupling the level
+       shift, was not taken, because the tester's trim reads a DC chord at X. In the
+       crossings run the saturation row is met at every crossing, sf and fs included.
+     - ``saturation_margin`` (op bench's device table); ``runs/crossings.md``
+   * - T2
+     - At ff_hot the Z cascode and the shunt's copy below it share too little room
+       between Z (the TIA input level) and vss.
+     - blocks the 50 mV budget at ff_hot
+     - Z was raised by a narrower TIA input device (36 um) with Rf at 2.1 kOhm, the shunt's
+       units carry half the diode's degeneration, and the cascode is 0.235 um long, where
+       the halo makes its threshold higher, so the room splits evenly. Both keep at least
+       50 mV at the five corners (scratch ``op`` runs, schematic); the crossings keep 16 to
+       47 mV at five conditions, listed as pending.
+     - ``saturation_margin``; ``dark_current``; ``runs/crossings.md``
+   * - T3
+     - Two supply paths stay: the level shifter's source drain into g (and so into X
+       through the follower), and the top source's drain junction at d.
+     - blocks supply rejection
+     - Not fixed. X carries -27.6 to -31.4 dB at 100 MHz in the sign-off run, against the
+       budget's -60 dB, and it dominates the output. The analysis is in Design failures.
+     - ``supply_rejection`` (pending); ``psr.x_gain_db``; ``make psr-paths`` (the X path
+       and the rest)
+   * - T4
+     - The mirror's gate line gl carries about 1.2 mm of gates; with T0 = 3 the boost's
+       pole falls near the band and puts a zero in Zin that the input loop cannot take.
+     - blocks rcomp_phase_margin
+     - T0 was cut to about 1 and the mirror built of 0.15 um units. The input loop keeps at
+       least 60.4 degrees at the trimmed code in the sign-off run and at least 56.6
+       degrees over 200 samples at ss_cold (``runs/mismatch.md``). The zero of Zin was
+       not separated by a bench of its own; see the budget table in Conveyor.
+     - ``rcomp_phase_margin``; ``make codes``; ``make mismatch``
+   * - T5
+     - A lower native rx moves the trimmed codes towards code 0 at the fast corners, and a
+       low code could leave Re(Zin) near zero at high frequency.
+     - medium: trim range
+     - The tester's target is 28 Ohm. The 200-sample record uses codes 5 to 10 at tt and 7
+       to 12 at ss_cold, none at either end, and the 16-code sweep keeps Re(Zin) positive at
+       every code and corner.
+     - ``input_resistance_mismatch``; ``make mismatch``; ``make codes``
+   * - T6
+     - Opening the boost loop at the mirror's gate line in the loop bench also opens the
+       diode, so the bench measures a different loop.
+     - medium: the local-loop row measures the wrong loop
+     - The shunt's gate has a port of its own (gls), which the level above joins to gl,
+       and ``loop_local`` opens the boost there alone. The boost's DC loop gain reads 0.3 to
+       0.9 dB in the sign-off run, as T0 near 1 gives.
+     - ``local_loop_phase_margin`` (``loop_local``, the boost and the servo)
+   * - T7
+     - The sources left in the signal path still give about 18 pA/rtHz at ff_hot, over
+       the 17 pA/rtHz budget.
+     - low: the row is 20
+     - Measured: 19.3 pA/rtHz at ff_hot, 14.2 to 18.3 at the other corners, in the
+       sign-off run. The row is met; the budget of 17 is not, and is listed as pending.
+     - ``noise``; ``make noise-contrib``
+   * - T8
+     - At ff_cold the transimpedance falls towards the 67 dBOhm budget once the conveyor's
+       gain leaks into Z's output conductance.
+     - medium: transimpedance budget
+     - Rf raised to 2.1 kOhm. The sign-off run reads 67.15 dBOhm at ff_cold.
+     - ``transimpedance``
+   * - R20
+     - A boost loop near the band makes Zin inductive and costs the input loop its
+       margin.
+     - blocks rcomp_phase_margin
+     - T0 near 1 at about 0.37 mA in the follower. The boost's DC loop gain is 0.3 to
+       0.9 dB, it crosses at 32 to 74 MHz and keeps 124 to 149 degrees at the five corners
+       in the sign-off run (1.1 dB and 83 MHz at most at the crossings). The input loop
+       keeps at least 60.4 degrees at the trimmed code in the sign-off run.
+     - the input bench; ``make codes`` at ff_cold and ff_hot; ``loop_local``
+   * - R21
+     - A flipped follower without a level shift sits in triode at ff_hot.
+     - blocks the saturation budget
+     - The level-shift resistor (80 mV at tt) sits between d and the diode. The follower
+       keeps at least 63 mV at the five corners (scratch ``op`` runs, schematic) and 41 mV
+       at ff_hot_low.
+     - ``saturation_margin``; ``runs/crossings.md`` (ff_hot_low, sf and fs at 105 C)
+   * - R22
+     - A resistor-loaded drain splits the photocurrent, so the conveyor's gain falls below
+       2 and the top source's ripple is left partly uncancelled.
+     - blocks transimpedance and the supply budget
+     - The resistor carries only the diode's current, and Z receives 2 (If - Isx), which
+       does not depend on how the current divides between the diode and the shunt. The
+       transimpedance is 67.15 to 68.8 dBOhm in the sign-off run. The conveyor's gain into
+       the TIA reads 1.45 to 1.60 at 10 MHz (the model's block runs), because Z's output
+       conductance takes the rest.
+     - ``transimpedance`` (ac bench at ff_hot and ff_cold); ``make psr-paths``
+   * - R23
+     - A boost multiplies rx's drift against the string, so Rin at a fixed code moves too
+       far between 27 C, 1.2 V and the corners.
+     - blocks input_resistance_mismatch at ss_cold
+     - T0 is a ratio of two NMOS devices on one gate line (the shunt to the diode), not a
+       gm times a resistor: the boost's DC loop gain stays within 0.3 to 0.9 dB over the
+       corners. Over 200 samples at ss_cold the trimmed Rin spans 28.6 to 34.9 Ohm. Rin at
+       a fixed code still moves about 9 to 10 Ohm from 27 C and 1.2 V to ss_hot, over the
+       6 Ohm budget, which is listed as pending.
+     - ``make codes``; ``make mismatch``
+   * - R24
+     - A class-A branch cannot pass more photocurrent than its bias.
+     - minor for the stretch row
+     - The follower carries about 0.37 mA at tt. The diode's branch, which falls with
+       light, carries about 0.18 mA at ss_cold by its level-shift drop (scratch ``op``
+       run), above twice the link's 60 uA peak. The compression stretch row is still
+       missed at ss_cold.
+     - ``runs/compression.md``; ``function`` (link bench) at every corner

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-# A trimmed die drifts about 8 Ohm up at ss_hot and 4 Ohm down at ff_cold, so the target
+# A trimmed die drifts about 10 Ohm up at ss_hot and 5 Ohm down at ff_cold, so the target
 # sits below the window's centre.
 TARGET_OHM = 28.0
 FORCE_A = 50e-6

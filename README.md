@@ -2,20 +2,20 @@
 
 rebcon is the optical receiver front end of an industrial infrared data-link chip, a hard macro for IHP SG13G2. It takes a 10 pF photodiode and drives a 0.5 pF limiting amplifier with 2 kOhm of transimpedance and at least 100 MHz of bandwidth, from a 1.08 to 1.32 V supply over -40 to 105 C.
 
-The photodiode never sees a gain stage. A class-II current conveyor holds the diode's node (X, the pin `in`) near 0.24 V through a low input impedance and copies the diode current twice into a small shunt-feedback TIA. A dummy copy (ZB) runs into a trimmed rppd string, Rcomp, whose tap drives the conveyor's Y input. That positive feedback pulls the input resistance from the follower's own 1/gm (about 80 Ohm at tt) down to about 27 Ohm, which keeps the input pole far above the signal band. The tap is chosen once per die by a tester-style measurement at 27 C and 1.2 V and then holds at every corner.
+The photodiode never sees a gain stage. A class-II current conveyor holds the diode's node (X, the pin `in`) near 0.3 V through a low input impedance and copies the diode current twice into a small shunt-feedback TIA. A dummy copy (ZB) runs into a trimmed rppd string, Rcomp, whose tap drives the conveyor's Y input. That positive feedback pulls the input resistance from the follower's own boosted 1/gm (about 80 Ohm at tt) down to about 28 Ohm, which keeps the input pole far above the signal band. The tap is chosen once per die by a tester-style measurement at 27 C and 1.2 V and then holds at every corner.
 
-The copied current never passes through a PMOS device. The follower's drain current is folded at a node held by a local loop and taken out by an NMOS mirror referred to vss, and the supply side holds only constant PMOS sources on one gate line. Each source whose current reaches Z has a scaled twin that takes the same current back out there, so their bias errors and supply ripple cancel and the conveyor sends almost no dark current into the TIA. The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PCells and simulated as extracted; the TIA, driver and bias stay schematics with estimated wire loads.
+X is a flipped voltage follower. One constant PMOS source feeds the follower's drain, and the current that the follower does not pass goes through a small level-shift resistor into an NMOS diode, whose gate line also drives the X shunt. The shunt is the mirror's second input, so the copied current never passes through a PMOS device, a fold or a second loop. Each PMOS source whose current reaches Z has a scaled twin on the same gate line that takes the same current back out there, so their bias errors and supply ripple cancel and the conveyor sends little dark current into the TIA. The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PCells and simulated as extracted; the TIA, driver and bias stay schematics with estimated wire loads.
 
 ```
  photodiode           +------------------ ccii (drawn) ------------------+
- (bench model)  in    | X  NMOS follower, drain on m; degenerated X sink  Z |--- 2 Ix ---> tia ----> driver ----> out
-  10 pF  ------------>| Y  PMOS level shifter                           ZB |--- 0.4 Ix --+ (CS, Rf)  (CS, R2f/R2)  (0.5 pF)
-                      |    m: PMOS fold source, NMOS mirror held by a loop  |             |
-                      |    Z, ZB: PMOS twins, NMOS copies, sink twin, fold  |             v
-                      +-----------------------------------------------------+   rcomp (drawn): 94 to 182 Ohm in 16 taps,
-                         ^ Y            ^ bias lines, level-shift servo            switch tree on trim3..trim0
+ (bench model)  in    | X  NMOS follower, drain d on the top PMOS source  Z |--- 2 Ipd ---> tia ----> driver ----> out
+  10 pF  ------------>| Y  PMOS level shifter                            ZB |--- 0.42 Ipd -+ (CS, Rf)  (CS, R2f/R2)  (0.5 pF)
+                      |    d - level shift - NMOS diode; X shunt on its gate |              |
+                      |    Z, ZB: PMOS twins, NMOS copies, fold into ZB     |              v
+                      +------------------------------------------------------+   rcomp (drawn): 94 to 182 Ohm in 16 taps,
+                         ^ Y            ^ bias lines, level-shift servo             switch tree on trim3..trim0
                          |              |
-                         +---- tap -----+-- ccbias: sink line, vref, pf, rn, pl, replica servo
+                         +---- tap -----+-- ccbias: sink line, vref, pf, gf, replica servo
  bias: cascoded constant-gm core with start-up; sink, cascode and TIA/driver bias lines
 ```
 
@@ -23,7 +23,7 @@ The copied current never passes through a PMOS device. The follower's drain curr
 
 | port | direction | function |
 | --- | --- | --- |
-| in | analog input | photodiode cathode, conveyor X, 0.21 to 0.27 V in the dark |
+| in | analog input | photodiode cathode, conveyor X, 0.26 to 0.38 V in the dark |
 | out | analog output | to the limiting amplifier (0.5 pF), about 0.5 V in the dark, rises with light |
 | trim3..trim0 | static inputs | Rcomp code, trim3 the MSB, at vdd and vss levels from the fuse block |
 | vdd, vss | supply | 1.08 to 1.32 V, and ground |
@@ -36,27 +36,27 @@ Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-
 
 | row | limit | worst | range | status |
 | --- | --- | --- | --- | --- |
-| bandwidth | at least 100 MHz | 116 MHz (ss_hot) | 116 to 155 | met |
-| transimpedance | at least 66 dBOhm | 66.9 dBOhm (ff_hot) | 66.9 to 68.9 | met |
-| input resistance after trim | 20 to 40 Ohm | 34.8 Ohm (ss_cold) | 26.1 to 34.8 | met |
-| input resistance, 20 mismatch samples | 20 to 40 Ohm | 38.7 Ohm (ss_cold) | 24.7 to 38.7 | met |
-| supply rejection, 1 to 100 MHz | at most -20 dB | -5.8 dB (ss_hot) | -10.9 to -5.8 | missed at every corner |
-| TIA phase margin | at least 55 deg | 114 deg (ff_cold) | 114 to 120 | met |
-| Rcomp loop phase margin | at least 55 deg | 70.9 deg (ss_cold) | 70.9 to 83.5 | met |
-| driver phase margin | at least 55 deg | 84.1 deg (ss_cold) | 84.1 to 88.9 | met |
-| local loops (mirror loop, level-shift servo) | at least 55 deg | 67.2 deg (ss_cold) | 67.2 to 75.9 | met |
-| input noise at 50 MHz | at most 20 pA/rtHz | 22.0 pA/rtHz (ff_hot) | 15.6 to 22.0 | missed at ss_hot (20.1) and ff_hot |
-| power at tt | at most 8 mW | 6.82 mW | | met |
+| bandwidth | at least 100 MHz | 125 MHz (ss_cold) | 125 to 168 | met |
+| transimpedance | at least 66 dBOhm | 67.1 dBOhm (ff_cold) | 67.1 to 68.8 | met |
+| input resistance after trim | 20 to 40 Ohm | 37.8 Ohm (ss_hot) | 22.6 to 37.8 | met |
+| input resistance, 20 mismatch samples | 20 to 40 Ohm | 39.3 Ohm (ss_hot) | 22.2 to 39.3 | met |
+| supply rejection, 1 to 100 MHz | at most -20 dB | -2.9 dB (ss_hot) | -7.4 to -2.9 | missed at every corner |
+| TIA phase margin | at least 55 deg | 120 deg (ff_cold) | 120 to 126 | met |
+| Rcomp loop phase margin | at least 55 deg | 60.4 deg (ss_cold) | 60.4 to 70.5 | met |
+| driver phase margin | at least 55 deg | 89.5 deg (tt) | 89.5 to 91.4 | met |
+| local loops (boost loop, level-shift servo) | at least 55 deg | 86.2 deg (ff_cold) | 86.2 to 88.5 | met |
+| input noise at 50 MHz | at most 20 pA/rtHz | 19.3 pA/rtHz (ff_hot) | 14.2 to 19.3 | met |
+| power at tt | at most 8 mW | 6.87 mW | | met |
 | link errors, 155 Mb/s PRBS-7 | 0 | 0 | 0 at every corner | met |
-| eye opening at tt | at least 70% | 91.1% | | met |
-| start-up, 1 us and 100 us ramps | at most 20 us | 8.8 us (ss_hot) | 3.8 to 8.8 | met |
-| saturation margin, every conveyor device (own row) | at least 0 | 1.7 mV (ff_hot) | 1.7 to 67.5 mV | met |
-| X in the dark (own row) | 0.20 to 0.28 V | 0.209 V (ff_cold) | 0.209 to 0.268 | met |
-| dark current into the TIA, 20 samples (own row) | -20 to 20 uA | -19.5 uA (ss_hot) | -19.5 to 15.8 | met |
-| model bandwidth error (model against transistors) | at most 10% | 4.1% (ss_hot) | 2.2 to 4.1 | met |
-| 1 dB compression, on the model (stretch) | at least 150 uA | 123 uA (ss_cold) | 123 to 214 | missed at ss_cold |
+| eye opening at tt | at least 70% | 93.2% | | met |
+| start-up, 1 us and 100 us ramps | at most 20 us | 8.7 us (ss_hot) | 5.1 to 8.7 | met |
+| saturation margin, every conveyor device (own row) | at least 0 | 50.9 mV (ff_hot) | 50.9 to 97.4 mV | met |
+| X in the dark (own row) | 0.24 to 0.40 V | 0.257 V (ss_cold) | 0.257 to 0.376 | met |
+| dark current into the TIA, 20 samples (own row) | -20 to 20 uA | 29.7 uA (ff_hot) | -13.8 to 29.7 | missed: 5 of 100 samples, at ff_hot and ff_cold |
+| model bandwidth error (model against transistors) | at most 10% | 0.53% (ss_hot) | 0.03 to 0.53 | met |
+| 1 dB compression, on the model (stretch) | at least 150 uA | 94 uA (ss_cold) | 94 to 168 | missed at four corners |
 
-The drawn core alone, `signoff run signoff/core.toml` on the same day: zero DRC errors and an LVS match for both cells (ccii 55,954 um², rcomp 97,905 um²), the trimmed input resistance with the core extracted and the rest as schematics met at the five corners (26.1 to 34.8 Ohm), our own LU.b and wide-line counts at zero, and the planted layout fault caught. It ends SIGNOFF PASS.
+The drawn core alone, `signoff run signoff/core.toml` on the same day: zero DRC errors and an LVS match for both cells (ccii 40,499 um², rcomp 97,905 um²), the trimmed input resistance with the core extracted and the rest as schematics met at the five corners (22.6 to 37.8 Ohm), our own LU.b and wide-line counts at zero, and the planted layout fault caught. It ends SIGNOFF PASS.
 
 Both planted circuit faults are caught in the same run: the driver's feedback resistor drawn at its input resistor's length fails the transimpedance row, and the Y wire's load estimate entered in picofarads fails the model's bandwidth row, because the block runs that fit the model keep the intended estimate while the whole macro does not. The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max, the trim procedure for the tester, the behavioural model and the curves.
 
@@ -93,7 +93,7 @@ Every run goes through `signoff sim`, so corners, model headers and benches come
 
 | path | contents |
 | --- | --- |
-| `cells/` | one subcircuit a block: ccii (the conveyor's signal path and mirror loop, drawn), ccbias (its bias lines and servo), rcomp (generated by `cells/rcomp.py`, drawn), tia, driver, bias, and the top level rebcon, which only wires them |
+| `cells/` | one subcircuit a block: ccii (the conveyor's signal path and its boost loop, drawn), ccbias (its bias lines and servo), rcomp (generated by `cells/rcomp.py`, drawn), tia, driver, bias, and the top level rebcon, which only wires them |
 | `models/` | the Verilog-A model of the trimmed macro |
 | `layout/` | the KLayout scripts that draw ccii and rcomp from the kit's PCells, and the layout picture |
 | `benches/` | plain ngspice decks, one a figure; `surround.spice` and `fixture.spice` are the sample netlist that the trim and every trimmed bench share, so a mismatch seed draws the same die in both; `records.toml` holds the crossing corners and the benches of the recorded runs (noise breakdown, supply paths block by block, the model's records, bandwidth against photodiode capacitance, the trim reading's settling) |

@@ -2,14 +2,14 @@
 
 rebcon is the optical receiver front end of an infrared data-link chip, delivered as a hard macro for IHP SG13G2. It takes the current of a photodiode of about 10 pF and drives a limiting amplifier of 0.5 pF with 2 kOhm (66 dBOhm) of transimpedance and more than 100 MHz of bandwidth, from one supply of 1.08 to 1.32 V over -40 to 105 C. It needs no clock and holds no logic. A 4-bit code on static pins, chosen once per die at test, sets its input resistance.
 
-The photodiode drives a class-II current conveyor, not a gain stage. The conveyor holds the diode's node near 0.24 V through an input resistance of 20 to 40 Ohm and copies the diode current, twice over, into a small shunt-feedback TIA. The copy is made by NMOS devices referred to ground, and every constant PMOS source whose current reaches the TIA has a matched twin that removes the same current again, so the conveyor sends almost no current into the TIA in the dark. A dummy copy runs into a trimmed polysilicon string (Rcomp) whose tap feeds the conveyor's Y input, and that positive feedback lowers the input resistance from the follower's own 1/gm of about 80 Ohm. An inverting driver behind the TIA sets the polarity (more light, higher output) and drives the load.
+The photodiode drives a class-II current conveyor, not a gain stage. The conveyor holds the diode's node near 0.3 V through an input resistance of 20 to 40 Ohm and copies the diode current, twice over, into a small shunt-feedback TIA. The copy is made by an NMOS mirror referred to ground, whose second input is the shunt that holds the diode's node, and every constant PMOS source whose current reaches the TIA has a matched twin that removes the same current again, so the conveyor sends little current into the TIA in the dark. A dummy copy runs into a trimmed polysilicon string (Rcomp) whose tap feeds the conveyor's Y input, and that positive feedback lowers the input resistance from about 80 Ohm, the follower's 1/gm boosted by the mirror's local loop. An inverting driver behind the TIA sets the polarity (more light, higher output) and drives the load.
 
 ## Block diagram
 
 ```
  photodiode          +------------------ ccii ------------------+
- (off chip)    in    | X  NMOS follower, folded at m          Z |--- 2 Ix ---> tia ---> driver ---> out
-  ------------------>| Y  PMOS level shifter                  ZB |--- 0.4 Ix --+  (CS, Rf)  (CS, R2f/R2)
+ (off chip)    in    | X  flipped NMOS follower               Z |--- 2 Ipd --> tia ---> driver ---> out
+  ------------------>| Y  PMOS level shifter                  ZB |--- 0.42 Ipd -+ (CS, Rf)  (CS, R2f/R2)
                      |    NMOS mirror, PMOS sources and twins   |              |
                      +------------------------------------------+              |
                         ^ Y                                                    v
@@ -22,7 +22,7 @@ The photodiode drives a class-II current conveyor, not a gain stage. The conveyo
 
 | port | direction | function |
 | --- | --- | --- |
-| in | analog input | photodiode cathode (anode on vss); about 0.21 to 0.27 V in the dark |
+| in | analog input | photodiode cathode (anode on vss); about 0.26 to 0.38 V in the dark |
 | out | analog output | to the limiting amplifier; rises with light; see the electrical table for its dark level |
 | trim3..trim0 | static digital inputs | Rcomp code, trim3 the MSB, at vss or vdd levels, from the chip's fuse block |
 | vdd | supply | 1.08 to 1.32 V |
@@ -50,11 +50,11 @@ The code is chosen once per die, at 27 C and 1.2 V, and then holds at every supp
 | force | +50 uA, then -50 uA into `in` (the dark point lies between them) |
 | read | V(in) at each current, with 50 uV resolution; the chord resistance is the difference over 100 uA |
 | search | successive approximation from code 8: a bit is kept while the chord is still above the target, since a higher code gives a lower resistance; then the closer of the final code and the next one up is kept |
-| target | 22 Ohm chord, which lands Re(Zin) at 10 MHz near 27 Ohm at tt and inside 20 to 40 Ohm at every corner |
-| resolution | one code moves the tap by 5.9 Ohm and Re(Zin) at 10 MHz by 1.6 to 2.2 Ohm (runs/codes.md); the reading resolves 0.5 Ohm |
-| time | at most five codes, ten readings; after each forced step V(in) settles within 50 uV in 0.23 us (trim_settle, tt, core extracted, 2026-12-24), so each reading needs about 0.3 us of settling |
+| target | 28 Ohm chord, which lands Re(Zin) at 10 MHz near 28 Ohm at tt and inside 20 to 40 Ohm at every corner |
+| resolution | one code moves the tap by 5.9 Ohm and Re(Zin) at 10 MHz by 1.4 to 2.0 Ohm (runs/codes.md); the reading resolves 0.5 Ohm |
+| time | at most five codes, ten readings; after each forced step V(in) settles within 50 uV in 6 ns (trim_settle, tt, core extracted, 2026-12-24), so the tester's own settling time sets the reading rate |
 
-Over 200 mismatch samples at tt the search chose codes 7 to 11 (74 each at codes 9 and 10), clear of both ends of the range (the histogram below and runs/mismatch.md, both on the schematic). At ss_cold the codes run from 9 to 15 and 8 of the 200 samples sit at code 15, so the range has no spare code at that corner's upper end; see the pending list.
+Over 200 mismatch samples at tt the search chose codes 5 to 10 (73 at code 7), and at ss_cold codes 7 to 12, clear of both ends of the range at both corners (the histogram below and runs/mismatch.md, both on the schematic).
 
 ## Electrical characteristics
 
@@ -65,31 +65,31 @@ From `signoff run signoff/rebcon.toml`, made on 2026-12-24: min and max over the
 
 | parameter | conditions | min | typ | max | unit | from |
 | --- | --- | --- | --- | --- | --- | --- |
-| transimpedance | 10 MHz, 10 pF photodiode, 0.5 pF load | 66.9 | 68.1 | 68.9 | dBOhm | transistors, core extracted |
-| -3 dB bandwidth | against 10 MHz | 116 | 140 | 155 | MHz | transistors, core extracted |
-| input resistance, trimmed | Re(Zin) at 10 MHz | 26.1 | 26.2 | 34.8 | Ohm | transistors, core extracted |
-| input resistance, 20 mismatch samples | each trimmed on its own | 24.7 |  | 38.7 | Ohm | transistors, core extracted |
-| input-referred noise current | 50 MHz | 15.6 | 18.6 | 22.0 | pA/rtHz | transistors, core extracted |
-| supply to output gain | largest from 1 to 100 MHz | -10.9 | -8.5 | -5.8 | dB | transistors, core extracted |
-| power | dark, tt only | 6.82 | 6.82 | 6.82 | mW | transistors, core extracted |
-| eye opening | 155 Mb/s PRBS-7, 10 to 60 uA, tt only | 91.1 | 91.1 | 91.1 | % | transistors, core extracted |
+| transimpedance | 10 MHz, 10 pF photodiode, 0.5 pF load | 67.1 | 68.3 | 68.8 | dBOhm | transistors, core extracted |
+| -3 dB bandwidth | against 10 MHz | 125 | 150 | 168 | MHz | transistors, core extracted |
+| input resistance, trimmed | Re(Zin) at 10 MHz | 22.6 | 28.3 | 37.8 | Ohm | transistors, core extracted |
+| input resistance, 20 mismatch samples | each trimmed on its own | 22.2 |  | 39.3 | Ohm | transistors, core extracted |
+| input-referred noise current | 50 MHz | 14.2 | 16.5 | 19.3 | pA/rtHz | transistors, core extracted |
+| supply to output gain | largest from 1 to 100 MHz | -7.4 | -4.8 | -2.9 | dB | transistors, core extracted |
+| power | dark, tt only | 6.87 | 6.87 | 6.87 | mW | transistors, core extracted |
+| eye opening | 155 Mb/s PRBS-7, 10 to 60 uA, tt only | 93.2 | 93.2 | 93.2 | % | transistors, core extracted |
 | bit errors | 155 Mb/s PRBS-7, 175 bits | 0 | 0 | 0 |  | transistors, core extracted |
-| start-up | after a 1 us or 100 us supply ramp | 3.8 | 5.7 | 8.8 | us | transistors, core extracted |
-| TIA loop phase margin |  | 114 | 115 | 120 | deg | transistors, core extracted |
-| Rcomp (input) loop phase margin | trimmed code | 71 | 74 | 83 | deg | transistors, core extracted |
-| driver loop phase margin |  | 84 | 87 | 89 | deg | transistors, core extracted |
-| mirror loop and level-shift servo phase margin | the worse of the two | 67 | 70 | 76 | deg | transistors, core extracted |
-| in (X) in the dark | mid code | 0.209 | 0.235 | 0.268 | V | transistors, core extracted |
-| dark current from the conveyor into the TIA | mid code, 20 mismatch samples | -19.5 |  | 15.8 | uA | transistors, core extracted |
-| model bandwidth error | model against transistors, same corner and code | 2.2 | 2.5 | 4.1 | % | model |
-| 1 dB compression | DC sweep of photocurrent, 1 uA steps | 123 | 200 | 214 | uA | model |
-| output in the dark | TIA block at the conveyor's dark current | 0.410 | 0.464 | 0.521 | V | block runs of the model bench, conveyor extracted |
-| output clip level (model) |  | 0.816 | 0.943 | 0.943 | V | block runs of the model bench, conveyor extracted |
-| output resistance | 10 MHz | 104 | 145 | 206 | Ohm | block runs of the model bench, conveyor extracted |
-| trim code chosen | tester's search at 27 C, 1.2 V | 6 | 9 | 12 |  | transistors, core extracted |
+| start-up | after a 1 us or 100 us supply ramp | 5.1 | 6.9 | 8.7 | us | transistors, core extracted |
+| TIA loop phase margin |  | 120 | 121 | 126 | deg | transistors, core extracted |
+| Rcomp (input) loop phase margin | trimmed code | 60 | 64 | 71 | deg | transistors, core extracted |
+| driver loop phase margin |  | 90 | 90 | 91 | deg | transistors, core extracted |
+| boost loop and level-shift servo phase margin | the worse of the two | 86 | 87 | 88 | deg | transistors, core extracted |
+| in (X) in the dark | mid code | 0.257 | 0.305 | 0.376 | V | transistors, core extracted |
+| dark current from the conveyor into the TIA | mid code, 20 mismatch samples | -13.8 |  | 29.7 | uA | transistors, core extracted |
+| model bandwidth error | model against transistors, same corner and code | 0.0 | 0.3 | 0.5 | % | model |
+| 1 dB compression | DC sweep of photocurrent, 1 uA steps | 94 | 147 | 168 | uA | model |
+| output in the dark | TIA block at the conveyor's dark current | 0.569 | 0.595 | 0.617 | V | block runs of the model bench, conveyor extracted |
+| output clip level (model) |  | 0.858 | 0.999 | 1.047 | V | block runs of the model bench, conveyor extracted |
+| output resistance | 10 MHz | 169 | 223 | 306 | Ohm | block runs of the model bench, conveyor extracted |
+| trim code chosen | tester's search at 27 C, 1.2 V | 4 | 7 | 9 |  | transistors, core extracted |
 <!-- end of electrical table -->
 
-Supply rejection, and the noise at the two hot corners, miss the specification, and the stretch row for compression is missed at ss_cold. These stand on the sign-off's pending list with their best figures and the attempts made, which Design failures describes.
+Supply rejection misses the specification at every corner, and the stretch row for compression is missed at four corners. These stand on the sign-off's pending list with their best figures and the attempts made, which Design failures describes.
 
 ## Typical curves
 
@@ -103,9 +103,9 @@ All plots come from `make plots`, run on 2026-12-24, which reruns the benches th
 
 ![eye at tt and at the narrowest corner](eye.png)
 
-In the `make plots` run the eye was narrowest at ss_cold (88.8%), 91.1% open at tt and 91.9 to 93.9% at the other corners, with no bit error at any corner.
+In the `make plots` run the eye was narrowest at ss_cold (88.6%), 93.2% open at tt and 91.3 to 96.1% at the other corners, with no bit error at any corner.
 
-The bandwidth against the photodiode's capacitance is taken at tt with the code chosen for 10 pF. The source paper's buffer (A Current-Conveyor Based Buffer for High-Bandwidth and Low Input-Impedance Outdoor WOC Applications, Section III-A, Table 1) is a 2 V design and is shown for comparison only.
+The bandwidth against the photodiode's capacitance is taken at tt with the code chosen for 10 pF. In the `make plots` run it reads 146, 150, 96, 82 and 73 MHz at 1, 10, 30, 40 and 50 pF: below about 10 pF the conveyor's own current gain, not the input pole, sets the band. The source paper's buffer (A Current-Conveyor Based Buffer for High-Bandwidth and Low Input-Impedance Outdoor WOC Applications, Section III-A, Table 1) is a 2 V design and is shown for comparison only.
 
 ![bandwidth against photodiode capacitance](bandwidth_photodiode.png)
 
@@ -113,15 +113,15 @@ The bandwidth against the photodiode's capacitance is taken at tt with the code 
 
 ## Behavioural model
 
-`models/rebcon.va` is a Verilog-A model of the trimmed macro for system simulation. `make model` compiles it with OpenVAF to `build/osdi/rebcon.osdi`, which ngspice loads with `osdi build/osdi/rebcon.osdi` in its start-up file (or `pre_osdi` in a control block). An instance carries the parameters of one die at one corner, here those that the sign-off run of 2026-12-24 fitted at tt (code 9):
+`models/rebcon.va` is a Verilog-A model of the trimmed macro for system simulation. `make model` compiles it with OpenVAF to `build/osdi/rebcon.osdi`, which ngspice loads with `osdi build/osdi/rebcon.osdi` in its start-up file (or `pre_osdi` in a control block). An instance carries the parameters of one die at one corner, here those that the sign-off run of 2026-12-24 fitted at tt (code 7):
 
 ```
 .model rebcon_fit rebcon
-+ vx=0.236558793 vdark=0.463877837 rin=24.9398875 rn=1.22616614e-07
-+ d1=1.19762049e-09 d2=1.93347482e-19 ai=-1.69419319 a1=1.63547136e-09
-+ a2=9.81589893e-19 a3=1.76530693e-28 zt=1484.89012 b1=2.70805222e-10
-+ b2=2.15923274e-20 b3=6.85132858e-31 rout=145.495967 vlo=0.0824626608
-+ vhi=0.942719731 klo=0.0655474177 khi=0.0625047338
++ vx=0.303616424 vdark=0.595376313 rin=28.0477092 rn=1.13955237e-07
++ d1=8.79990547e-10 d2=6.01895482e-20 ai=-1.55946099 a1=1.49932845e-09
++ a2=4.28410571e-19 a3=6.32553073e-29 zt=1671.24722 b1=1.10819805e-10
++ b2=3.76657501e-21 b3=9.0231524e-32 rout=222.966263 vlo=0.207477296
++ vhi=0.998853016 klo=0.0720843424 khi=0.0792731828
 ndut in out trim0 trim1 trim2 trim3 vdd vss rebcon_fit
 ```
 
@@ -137,9 +137,9 @@ The model bench (`python3 -m rebcon.model`, bench `model` of the sign-off) write
 | vlo, klo, vhi, khi | clip levels at both ends of the output swing and the width of each bend |
 | rout | output resistance at 10 MHz |
 
-The model has no noise, no supply rejection and no dependence on supply or temperature of its own: each corner has its own card. Its clip holds at vhi where the transistors fold back at ss_cold above about 0.84 V. Its trim pins are ports only.
+The model has no noise, no supply rejection and no dependence on supply or temperature of its own: each corner has its own card. Its clip is fitted from the TIA block, so it leaves out any compression ahead of the TIA. Its trim pins are ports only.
 
-Records too long for CI run on the model: compression and linearity at the five corners (runs/compression.md, `make compression`) and a 155 Mb/s PRBS-15 eye (runs/eye_prbs15.md, `make eye15`), which also compares the model with the transistors on the link bench's PRBS-7 pattern: the two eyes lie within 10.7 points of each other at every corner (ss_cold, where the model does not see the conveyor's own compression). The model's 1 dB compression point lies 4 to 10% above the transistors' (runs/compression.md).
+Records too long for CI run on the model: compression and linearity at the five corners (runs/compression.md, `make compression`) and a 155 Mb/s PRBS-15 eye (runs/eye_prbs15.md, `make eye15`), which also compares the model with the transistors on the link bench's PRBS-7 pattern: the two eyes lie within 2.3 points of each other at every corner (ff_cold). The model's 1 dB compression point lies 2 to 18% above the transistors' (runs/compression.md).
 
 ## Layout
 
@@ -147,7 +147,7 @@ The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PC
 
 | cell | area |
 | --- | --- |
-| ccii | 55,954 um² |
+| ccii | 40,499 um² |
 | rcomp | 97,905 um² |
 
 ![drawn conveyor](layout_ccii.png)

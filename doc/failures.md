@@ -94,6 +94,41 @@ Runs named `scratch` are `signoff sim --schematic` runs of the project's benches
 | The TIA's and driver's own supply paths were flat at -29 and -24 dB from 1 MHz at ss_hot (scratch `psr_paths` runs at ss_hot on the first revision) | their loads' reference sinks had cascodes in triode (ptia and pdrv at 0.31 V, ncs at 0.64 V), so the reference current followed vdd | ncs lowered by about 0.08 V: -34 and -32 dB at 1 MHz (scratch `psr_paths` runs at ss_hot) |
 | Five cascoded-load candidates for the TIA and driver improved 100 MHz by 5 to 7 dB but made 1 MHz 2 to 5 dB worse and ss_hot worse overall (scratch `psr_paths` runs) | their cascode lines, from low-gm diodes, did not follow vdd at low frequency | not kept; the loads are as before |
 
+## Third conveyor revision
+
+Runs named `scratch` are `signoff sim` runs of the project's benches on a scratch copy of the tree with the cells under change, at the corner named; `schematic` means every cell as its schematic, `extracted` the conveyor and the string as drawn.
+
+| what failed | cause | fix |
+| --- | --- | --- |
+| A cascode on the level shifter's source, its gate on a vdd-referred line, left the source or the cascode in triode at one end of the servo's range (scratch `op` runs at the five corners) | the servo sets 0.9 mA at ss_cold and 2.8 mA at ff_hot, and one gate line cannot hold a cascode over that range at 1.08 V | no cascode: the source is 800 um wide and 0.5 um long over a short rppd, and 38 pF holds its gate line to vdd |
+| With about 0.5 MOhm (1,000 um of rppd) filtering the level shifter's gate line, the operating point had two solutions and the servo settled on either | the main source's gate leakage through that resistor was comparable to the servo's own error | the filter is 100 um of rppd and 38 pF (about 70 kHz) |
+| Operating points of the loop, power and start-up decks failed with KLU ("source stepping failed") while the run went on | ngspice printed the failure and carried on from a wrong point | the failure now stops the run, and those decks use the default solver |
+| The loop bench opened the boost loop at the mirror's gate line and so opened the diode with it | the shunt shared the diode's gate line inside the cell | the shunt's gate is a port of its own (gls), which the level above joins to gl |
+| The follower sat in triode at ff_hot with its drain on the diode | a flipped follower's Vds is the diode's Vgs less the shunt's Vds | a level shift of 40 mV, then 80 mV at tt, between d and the diode |
+| The Z cascode had 47 mV at ff_hot and the Z twin 49 mV at ss_hot, short of the 50 mV budget (scratch `op` runs, schematic) | Z sits at the TIA's input level, which is lowest at ff_hot and highest at ss_hot | the cascode 0.235 um long, where the halo gives it the higher threshold (0.3 um gave 37 mV, 0.2 um left the copy below it 41 mV), and the PMOS sources' rppd 27 um instead of 28: at least 50 mV at the five corners |
+| The copies' mean offset sent about 25 uA into the TIA at tt | the 0.15 um copies follow their drain voltage by about 45% per volt, and Z sits above gl | the Z twin is twice the top source plus one unit |
+
+| row | attempt | change | result |
+| --- | --- | --- | --- |
+| supply rejection | 8 | the third revision: flipped follower on a ground-referred mirror, no fold source, no mirror loop, level shifter's source without cascode | tt -4.8, ss_cold -5.0, ss_hot -2.9, ff_cold -7.4, ff_hot -6.4 dB (`signoff run`, core extracted) |
+| supply rejection | 9, not kept | the pf unit's current from a cascoded core copy through a long NMOS pair, so the sources' current does not follow vdd through the unit's sink | -7.5 to -2.6 dB, no change, and the new cascode sat 76 mV into triode at ss_hot (scratch full run, schematic) |
+| noise | 5 | the third revision | tt 16.5, ss_cold 14.2, ss_hot 18.3, ff_cold 14.9, ff_hot 19.3 pA/rtHz, met at every corner (`signoff run`, core extracted); the budget of 17 at ff_hot is not met |
+| saturation margin | 3 | the third revision, cascode 0.235 um, sources' rppd 27 um | at least 50 mV on every conveyor device at the five corners (scratch `op` runs, schematic); the crossings keep 16 to 47 mV at five conditions (`make crossings`) |
+| dark current (own row) | 2 | the third revision as first built, target 28 Ohm | -3 to +14 uA on the nominal die over the corners; 22 of the 100 samples outside 20 uA (scratch full run, schematic) |
+| dark current (own row) | 3 | the Z twin at twice plus one unit, cascode 0.235 um, sources' rppd 27 um | 23 of the 100 samples outside 20 uA, -34.9 to +44.0 uA (scratch full run, schematic); 5 of the 100 outside, -13.8 to +29.7 uA, with the core extracted (`signoff run`) |
+| dark current (own row) | tried, not kept | attempt 9 of the supply rejection | 14 of the 100 samples outside, -23.6 to +37.2 uA, with the saturation loss above (scratch full run, schematic) |
+| input resistance | 6 | the third revision, tester's target 28 Ohm | 22.6 (ff_cold) to 37.8 Ohm (ss_hot), 20 samples 22.2 to 39.3 Ohm (`signoff run`, core extracted); 200 samples 27.3 to 29.5 Ohm at tt and 28.6 to 34.9 Ohm at ss_cold, none at code 0 or 15 (`make mismatch`, schematic), so the earlier tail at ss_cold is gone |
+| bandwidth budget (130 MHz) | 1 | the third revision | 125.5 MHz at ss_cold, 131.2 at ss_hot, 150 to 168 elsewhere (`signoff run`, core extracted); 151 MHz at ss_cold on the schematic |
+| bandwidth budget (130 MHz) | 2, not kept | the mirror's degeneration cut by 40% | 130.6 MHz at ss_cold, but the follower kept 2 mV at ff_hot and the nominal dark current moved to -24 uA (scratch `ac` at ss_cold, extracted; `op` at ff_hot and ss_hot) |
+| bandwidth budget (130 MHz) | 3, not kept | the TIA's input device from 36 to 48 um, for a lower input impedance at Z | 128.6 MHz at ss_cold, but the Z cascode kept 27 mV at ff_hot (same runs) |
+| bandwidth budget (130 MHz) | 4, not kept | the mirror's units 0.13 um long instead of 0.15 | 126.6 MHz at ss_cold, and the nominal dark current rose to 26 uA at ff_hot (same runs) |
+
+Supply rejection, analysis of the third revision. The recorded supply paths at tt split the output at 100 MHz into the X path (-5.3 dB, X at -29.3 dB) and the rest (-10.4 dB); at ss_hot they are -3.7 and -6.6 dB. X follows the supply at -34 to -37 dB already at 1 MHz, so its path is not a capacitance at X but the level shifter: its source has no cascode, and its drain conductance and its drain junction to a well at vdd push ripple into g, which the follower copies onto X. At 100 MHz the photodiode's 10 pF turns X ripple into current with 6.3 mS, so X must stay near -45 dB for its path alone to be 20 dB down, 15 dB under today. A cascode on that source did not fit the servo's range at 1.08 V (table above). The remaining paths need the level shifter's source on a rail filtered where the room allows, or a level shift that needs no current source from vdd, for example a follower gate driven from a replica-referenced line. Either is a change of topology, which needs its own review. The rest at 100 MHz holds the TIA's and driver's own paths (-24 and -27 dB, budget -40) and what the twins leave at Z.
+
+Noise, analysis of the third revision. Every corner meets the row; at ff_hot the degeneration resistors of the top source, the shunt and the diode lead with 7.3, 6.9 and 6.8 pA/rtHz, then the Z twin's, the shunt copy's and the diode copy's (5.2, 5.0, 4.7) and the level shifter (4.7) (`make noise-contrib`, schematic). A degenerated source's noise current is about sqrt(4kT I / Vdeg), so the 17 pA/rtHz budget needs about a third more drop across each, which the 50 mV saturation budget at ff_hot does not leave.
+
+Bandwidth, analysis. At ss_cold the conveyor's current gain into the TIA falls 3 dB at 113 MHz (model block runs, extracted), while the TIA and driver reach 845 MHz, so the conveyor sets the band. Its gain passes two poles: the mirror's gate line gl, where about 1.2 mm of 0.15 um gates sit on (gm of the diode plus the shunt), and Z, where about 2 pF (the Z twin, the cascode's 800 um drain and 0.35 pF of extracted wiring) sits on the TIA's input impedance. Attempts 2 to 4 moved one pole each by a few per cent and each cost the 50 mV budget or the dark current. The extracted wiring took about 17% off the schematic's bandwidth. Meeting 130 MHz at ss_cold needs a lower impedance at Z (a common-gate TIA input) or less gate area on gl for the same current gain, a change of topology that needs its own review.
+
 ## Behavioural model
 
 | what failed | cause | fix |
@@ -116,6 +151,7 @@ Dark current into the TIA, found with the model. The conveyor sends 31 uA (ss_ho
 A cure needs the pz line derived from the pb line, so that the copies' drains follow n at every corner and the copy ratio stays at 2. That is a new bias topology, which needs its own review, and is not built. The sink-side fixes above only move the dark current's spread (about 215 uA over the corners) up or down, and the Z cascode's headroom at ff_hot bounds how far down.
 
 | compression (stretch) | 4 | the second revision: the dark current as the difference of matched pairs, m at Z's level | dark current -19.5 to +15.8 uA over the corners and 20 samples; 1 dB compression 167 to 214 uA at four corners, 123 uA at ss_cold (`signoff run`, core extracted) |
+| compression (stretch) | 5 | the third revision | 1 dB compression 94 (ss_cold) to 168 uA (ff_hot), met at ff_hot only; the dark output sits at 0.57 to 0.62 V against a clip at 0.86 to 1.05 V (`signoff run`, core extracted; runs/compression.md) |
 
 At ss_cold the fold takes photocurrent only up to the mirror input's dark current, about 0.13 mA there (the fold source less the follower's current), so the output's clip is not what limits that corner. Four more units of the fold source and its twins would reach 150 uA there for about 0.2 mW; not done, because the stretch row gates nothing and the power budget is 7 mW.
 
@@ -147,6 +183,12 @@ In the second revision the crossings run misses the row at four crossings: ff_ho
 Each fix moves the shortfall to the next device of the same stack: at 1.08 V and 105 C the Z branch (copy, cascode, TIA input, cascode, sink, degeneration) and the level shifter's branch have no 20 mV left to share, which is the same bound as the saturation budget below.
 
 Saturation budget, analysis. The conveyor's own budget of 50 mV on every device is not reached: the X and Z sinks and the mirror sit 6 to 10 mV from the edge at the slow corners (`op` bench). Attempts 2 and 3 of the X level show the trade: every 7 mV taken off X costs the sinks about 6 mV of margin at ss_hot. The budget needs about 40 mV more room in the X stack at 1.08 V, and the only place left for it is the sinks' degeneration, which sets the noise (see the noise analysis).
+
+In the third revision the crossings run (`make crossings`, schematic) meets the saturation row at every crossing, the mixed corners sf and fs at 1.08 V and both temperature ends included, so that pending row is closed. The 50 mV budget is kept at the five corners (at least 50.9 mV, `signoff run`, core extracted) but not at five crossings: ss_hot_passive_bcs 15.9 mV (the Z twin), sf_hot_low 32.6 mV, ff_hot_passive_wcs 38.3 mV, ff_hot_low 41.2 mV (the follower) and fs_hot_low 47.5 mV. At 105 C and 1.08 V the Z twin above Z and the cascode and copy below it share what the TIA's input level leaves, the same bound as before at a smaller shortfall.
+
+| row | attempt | change | result |
+| --- | --- | --- | --- |
+| saturation at the crossings | 4 | the third revision | the row met at all ten crossings, down to 15.9 mV (ss_hot_passive_bcs) (`make crossings`, schematic) |
 
 ## TIA and driver
 

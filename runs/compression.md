@@ -15,12 +15,12 @@ Both are given at 50 uA, 100 uA, 150 uA, 200 uA, 300 uA.
 
 | corner | code | dark out V | vhi V | 0.1 dB uA | 1 dB uA | loss dB | linearity % | transistors 1 dB uA |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 9 | 0.464 | 0.943 | 126 | 200 | -0.01 / 0.03 / 0.24 / 1.01 / 3.94 | 0.0 / 0.2 / 1.6 / 7.1 / 28.1 | 190 |
-| ss_cold | 12 | 0.521 | 0.816 | 95 | 123 | -0.17 / 0.21 / 2.35 / 4.87 / 8.54 | 0.4 / 3.0 / 18.7 / 36.1 / 56.8 | 112 |
-| ss_hot | 12 | 0.468 | 0.922 | 93 | 167 | 0.01 / 0.13 / 0.64 / 1.98 / 5.22 | 0.1 / 0.7 / 4.1 / 13.4 / 35.0 | 152 |
-| ff_cold | 6 | 0.450 | 0.867 | 119 | 194 | -0.00 / 0.05 / 0.30 / 1.16 / 4.14 | 0.0 / 0.3 / 1.9 / 8.1 / 29.1 | 186 |
-| ff_hot | 6 | 0.410 | 0.877 | 122 | 214 | -0.01 / 0.04 / 0.24 / 0.77 / 3.07 | 0.0 / 0.3 / 1.5 / 5.0 / 20.7 | 196 |
+| tt | 7 | 0.595 | 0.999 | 63 | 147 | 0.06 / 0.31 / 1.06 / 2.48 / 5.67 | 0.3 / 1.6 / 6.0 / 15.1 / 34.9 | 144 |
+| ss_cold | 9 | 0.614 | 0.858 | 52 | 94 | 0.09 / 1.24 / 3.86 / 6.37 / 10.01 | 0.6 / 7.8 / 24.9 / 40.3 / 58.8 | 89 |
+| ss_hot | 9 | 0.617 | 0.947 | 33 | 105 | 0.20 / 0.90 / 2.39 / 4.33 / 7.70 | 0.8 / 4.3 / 12.9 / 24.4 / 43.1 | 89 |
+| ff_cold | 4 | 0.569 | 0.924 | 65 | 149 | 0.05 / 0.30 / 1.02 / 2.42 / 5.60 | 0.2 / 1.5 / 5.8 / 14.8 / 34.7 | 144 |
+| ff_hot | 4 | 0.596 | 1.047 | 62 | 168 | 0.07 / 0.27 / 0.74 / 1.62 / 4.19 | 0.3 / 1.2 / 3.7 / 8.9 / 24.8 | 152 |
 
-The lowest 1 dB compression point is 123 uA at ss_cold; the stretch row asks for at least 150 uA.
+The lowest 1 dB compression point is 94 uA at ss_cold; the stretch row asks for at least 150 uA.
 
-The model's 1 dB point lies 4 to 10% above the transistors'. Its only nonlinearity is the clip at the output, fitted from the TIA block, so it leaves out any compression ahead of the TIA.
+The model's 1 dB point lies 2 to 18% above the transistors'. Its only nonlinearity is the clip at the output, fitted from the TIA block, so it leaves out any compression ahead of the TIA.

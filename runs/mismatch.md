@@ -7,47 +7,47 @@ The verdicts are signoff sim's own lines, quoted as it printed them.
 
 ## tt
 
-200 samples measured, 0 failed to run. Re(Zin) 23.3 to 26.5 Ohm (mean 25.0, sigma 0.63); input-loop margin at least 64.4 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 27.3 to 29.5 Ohm (mean 28.4, sigma 0.54); input-loop margin at least 59.7 deg; 0 samples at code 0 or 15.
 
-Codes: 7: 3, 8: 29, 9: 74, 10: 74, 11: 20.
+Codes: 5: 11, 6: 48, 7: 73, 8: 55, 9: 12, 10: 1.
 
 The three lowest and three highest samples:
 
 | sample | code | Re(Zin) Ohm |
 | --- | --- | --- |
-| 120 | 10 | 23.3 |
-| 66 | 10 | 23.7 |
-| 43 | 10 | 23.7 |
-| 85 | 10 | 26.3 |
-| 153 | 11 | 26.3 |
-| 73 | 9 | 26.5 |
+| 12 | 8 | 27.3 |
+| 84 | 8 | 27.3 |
+| 161 | 8 | 27.4 |
+| 174 | 7 | 29.3 |
+| 38 | 6 | 29.4 |
+| 52 | 7 | 29.5 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 25.553 Ohm (at least 20, at most 40) at tt
-    row input_resistance_mismatch, met on the schematic: 23.3422 Ohm (at least 20, at most 40) at tt sample 120; 200 values from 23.342 to 26.531
-    row rcomp_phase_margin, met on the schematic: 67.7498 deg (at least 55) at tt
+    row input_resistance, met on the schematic: 28.232 Ohm (at least 20, at most 40) at tt
+    row input_resistance_mismatch, met on the schematic: 27.2745 Ohm (at least 20, at most 40) at tt sample 12; 200 values from 27.274 to 29.464
+    row rcomp_phase_margin, met on the schematic: 61.7913 deg (at least 55) at tt
 
 ## ss_cold
 
-200 samples measured, 0 failed to run. Re(Zin) 27.4 to 47.8 Ohm (mean 33.8, sigma 2.03); input-loop margin at least 61.1 deg; 8 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 28.6 to 34.9 Ohm (mean 31.6, sigma 1.34); input-loop margin at least 56.6 deg; 0 samples at code 0 or 15.
 
-Codes: 9: 1, 10: 8, 11: 37, 12: 61, 13: 59, 14: 26, 15: 8.
+Codes: 7: 22, 8: 49, 9: 77, 10: 40, 11: 11, 12: 1.
 
 The three lowest and three highest samples:
 
 | sample | code | Re(Zin) Ohm |
 | --- | --- | --- |
-| 98 | 13 | 27.4 |
-| 142 | 15 | 29.3 |
-| 129 | 13 | 29.5 |
-| 156 | 14 | 38.3 |
-| 153 | 15 | 39.0 |
-| 18 | 13 | 47.8 |
+| 33 | 7 | 28.6 |
+| 58 | 8 | 28.8 |
+| 98 | 7 | 29.0 |
+| 20 | 10 | 34.7 |
+| 160 | 11 | 34.8 |
+| 186 | 11 | 34.9 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 29.623 Ohm (at least 20, at most 40) at ss_cold
-    row input_resistance_mismatch, missed on the schematic: 47.7578 Ohm (at least 20, at most 40) at ss_cold sample 18; 200 values from 27.395 to 47.758, 1 outside
-    row rcomp_phase_margin, met on the schematic: 62.9637 deg (at least 55) at ss_cold
+    row input_resistance, met on the schematic: 30.8025 Ohm (at least 20, at most 40) at ss_cold
+    row input_resistance_mismatch, met on the schematic: 34.9026 Ohm (at least 20, at most 40) at ss_cold sample 186; 200 values from 28.643 to 34.903
+    row rcomp_phase_margin, met on the schematic: 57.8241 deg (at least 55) at ss_cold
 
