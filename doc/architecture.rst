@@ -43,12 +43,15 @@ Ipd the photocurrent drawn out of X:
 - At d, It = If + Id. At X, If = Isx + Ipd.
 - A rise of Ipd lifts If, so less current reaches the diode, gl falls and the shunt
   takes less. That is the boost loop. Its gain T0 = gm(xsx)/gm(xmd) is about 1, so rx is
-  about half the follower's own 1/gm (near 80 Ohm at tt).
+  about half the follower's own 1/gm. Extrapolating the 16-code sweep at tt to a zero tap
+  gives about 70 Ohm.
 - At Z, the twin delivers 2 It plus one unit, the diode's copy takes 2 Id and the shunt's
   copy 2 Isx. What is left is 2 (If - Isx) = 2 Ipd plus one unit, and the unit takes out
   the copies' mean offset (about 25 uA at tt). The result does not depend on how the
-  current divides between the diode and the shunt, so the loop is not in the signal's
-  gain.
+  current divides between the diode and the shunt, so the loop sets no gain error at low
+  frequency. At high frequency the copies follow gl, whose pole (the diode's and the
+  shunt's gm over the gate line's capacitance) is one of the two poles of the conveyor's
+  current gain; Z, on the TIA's input impedance, is the other.
 - At W, the twin delivers 0.42 It plus 8 units and the copies take 0.42 (Id + Isx), so
   xfb passes 0.42 Ipd plus 8 units into the string. It rises with light, so the Rcomp
   feedback keeps its sign. The fold is needed because W must sit near 0.5 V for the
@@ -66,13 +69,13 @@ Bias lines
 ----------
 
 - Sink line (nsf). A cascoded core copy into one sink unit, a degenerated NMOS diode,
-  filtered at 0.3 MHz. It feeds the replica's sink and the pf unit. No sink in the signal
-  path uses it: the mirror's gates carry their own diode.
+  filtered at 0.3 MHz. It feeds the replica's sink, and its diode voltage goes into vref.
+  No sink in the signal path uses it: the mirror's gates carry their own diode.
 - vref. X is held at vref by the level-shift servo. vref mixes a core copy's rppd drop,
   the sink line's diode voltage and vdd, so X rises with temperature as the shunt's
   degeneration drop and Vdsat do, and sits higher at 1.32 V, where the copies have room.
-- pf. One PMOS unit (18.4 um, 0.3 um long) over a 27 um rppd, fed from the sink line and
-  filtered to vdd at 0.3 MHz, so the line's noise and ripple move every source together
+- pf. One PMOS unit (18.4 um, 0.3 um long) over a 27 um rppd, fed by an NMOS sink on the
+  bias cell's nsink line and filtered to vdd at 0.3 MHz, so the line's noise and ripple move every source together
   and the twins cancel them. Every PMOS source of the conveyor is a whole number of it.
 - gf. g filtered at 0.5 MHz for the Z cascode's gate.
 - Replica and servo. A 1/20 copy of the level shifter and of the follower, each with the
@@ -94,8 +97,8 @@ the level-shift servo on its replica. Each is opened by Tian's method at a port 
 cells, the boost at the shunt's gate (gls to gl of ``ccii``) and the servo at plsd to pls
 of ``ccbias``, with the whole macro around it, and the worse margin is the figure of the
 local_loop_phase_margin row. With T0 near 1 the boost's DC loop gain is 0.3 to 0.9 dB,
-so its margin is large (124 to 149 degrees in the sign-off run). The TIA and the driver loops are opened the same
-way, at their input gates. The top level, ``rebcon_core``, carries both sides of every
+so its margin is large (124 to 149 degrees in the sign-off run). The TIA and the driver
+loops are opened the same way, at their input gates. The top level, ``rebcon_core``, carries both sides of every
 loop on its ports, and the conveyor's Z output on a port of its own (zc) for the
 dark-current probe; ``rebcon`` closes them all.
 

@@ -2,7 +2,7 @@
 
 rebcon is the optical receiver front end of an industrial infrared data-link chip, a hard macro for IHP SG13G2. It takes a 10 pF photodiode and drives a 0.5 pF limiting amplifier with 2 kOhm of transimpedance and at least 100 MHz of bandwidth, from a 1.08 to 1.32 V supply over -40 to 105 C.
 
-The photodiode never sees a gain stage. A class-II current conveyor holds the diode's node (X, the pin `in`) near 0.3 V through a low input impedance and copies the diode current twice into a small shunt-feedback TIA. A dummy copy (ZB) runs into a trimmed rppd string, Rcomp, whose tap drives the conveyor's Y input. That positive feedback pulls the input resistance from the follower's own boosted 1/gm (about 80 Ohm at tt) down to about 28 Ohm, which keeps the input pole far above the signal band. The tap is chosen once per die by a tester-style measurement at 27 C and 1.2 V and then holds at every corner.
+The photodiode never sees a gain stage. A class-II current conveyor holds the diode's node (X, the pin `in`) near 0.3 V through a low input impedance and copies the diode current twice into a small shunt-feedback TIA. A dummy copy (ZB) runs into a trimmed rppd string, Rcomp, whose tap drives the conveyor's Y input. That positive feedback pulls the input resistance from the follower's boosted 1/gm (about 70 Ohm at tt) down to about 28 Ohm, which keeps the input pole far above the signal band. The tap is chosen once per die by a tester-style measurement at 27 C and 1.2 V and then holds at every corner.
 
 X is a flipped voltage follower. One constant PMOS source feeds the follower's drain, and the current that the follower does not pass goes through a small level-shift resistor into an NMOS diode, whose gate line also drives the X shunt. The shunt is the mirror's second input, so the copied current never passes through a PMOS device, a fold or a second loop. Each PMOS source whose current reaches Z has a scaled twin on the same gate line that takes the same current back out there, so their bias errors and supply ripple cancel and the conveyor sends little dark current into the TIA. The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PCells and simulated as extracted; the TIA, driver and bias stay schematics with estimated wire loads.
 

@@ -2,7 +2,7 @@
 
 rebcon is the optical receiver front end of an infrared data-link chip, delivered as a hard macro for IHP SG13G2. It takes the current of a photodiode of about 10 pF and drives a limiting amplifier of 0.5 pF with 2 kOhm (66 dBOhm) of transimpedance and more than 100 MHz of bandwidth, from one supply of 1.08 to 1.32 V over -40 to 105 C. It needs no clock and holds no logic. A 4-bit code on static pins, chosen once per die at test, sets its input resistance.
 
-The photodiode drives a class-II current conveyor, not a gain stage. The conveyor holds the diode's node near 0.3 V through an input resistance of 20 to 40 Ohm and copies the diode current, twice over, into a small shunt-feedback TIA. The copy is made by an NMOS mirror referred to ground, whose second input is the shunt that holds the diode's node, and every constant PMOS source whose current reaches the TIA has a matched twin that removes the same current again, so the conveyor sends little current into the TIA in the dark. A dummy copy runs into a trimmed polysilicon string (Rcomp) whose tap feeds the conveyor's Y input, and that positive feedback lowers the input resistance from about 80 Ohm, the follower's 1/gm boosted by the mirror's local loop. An inverting driver behind the TIA sets the polarity (more light, higher output) and drives the load.
+The photodiode drives a class-II current conveyor, not a gain stage. The conveyor holds the diode's node near 0.3 V through an input resistance of 20 to 40 Ohm and copies the diode current, twice over, into a small shunt-feedback TIA. The copy is made by an NMOS mirror referred to ground, whose second input is the shunt that holds the diode's node, and every constant PMOS source whose current reaches the TIA has a matched twin that removes the same current again, so the conveyor sends little current into the TIA in the dark. A dummy copy runs into a trimmed polysilicon string (Rcomp) whose tap feeds the conveyor's Y input, and that positive feedback lowers the input resistance from about 70 Ohm, the follower's 1/gm boosted by the mirror's local loop. An inverting driver behind the TIA sets the polarity (more light, higher output) and drives the load.
 
 ## Block diagram
 
