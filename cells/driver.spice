@@ -22,9 +22,17 @@ xr2 in sum vss rppd w=1u l=2u b=0
 * 970 Ohm for a closed-loop gain near 1.15
 xr2f sum out vss rppd w=1u l=3.5u b=0
 
+* equalizing zero
+* R2's twin in series with 0.94 pF across R2: a zero near 150 MHz that offsets the
+* conveyor's roll-off, and a pole at twice it, so the lift stops at 6 dB out of band.
+xrz in rz vss rppd w=1u l=2u b=0
+xcz rz sum cap_cmim w=25u l=25u
+
 * wire loads, estimated
 * summing node, 30 um
 cwsum sum vss 5f
+* R2's twin to the capacitor, 20 um
+cwrz rz vss 3f
 * output to the pin, 80 um
 cwout out vss 12f
 

@@ -240,3 +240,17 @@ def test_worst_corner_needs_a_run():
     assert worst([("tt", {"error": "crashed"}), ("ff_hot", {"eye_pct": 80.0})], "eye_pct") == ("ff_hot", 80.0)
     with pytest.raises(SimulationError):
         worst([("tt", {"error": "crashed"})], "eye_pct")
+
+
+# the TIA and driver block with the driver's equalizing zero
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_parameters_find_the_zero_and_its_sign(sign):
+    conveyor, tia = blocks()
+    zero_s = 1 / (2 * np.pi * 150e6)
+    open_circuit = 1500 * (1 + sign * zero_s * S) / ((1 + S / (2 * np.pi * 300e6)) * (1 + S / (2 * np.pi * 1.2e9)))
+    tia["zt"] = open_circuit / (1 + S * model.LOAD_F * 160.0)
+    values, quality = model.parameters(conveyor, tia)
+    assert values["c1"] == pytest.approx(sign * zero_s, rel=1e-2)
+    assert values["zt"] == pytest.approx(1500, rel=1e-3)
+    assert quality["fit_zt_db"] < 0.05
