@@ -25,9 +25,10 @@ module rebcon(in, out, trim0, trim1, trim2, trim3, vdd, vss);
     parameter real a2 = 0;
     parameter real a3 = 0;
 
-    // TIA and driver, open circuit: vt*(1 + b1*s + b2*s^2 + b3*s^3) = zt*(1 + c1*s)*iz
+    // TIA and driver, open circuit: vt*(1 + b1*s + b2*s^2 + b3*s^3) = zt*(1 + c1*s + c2*s^2)*iz
     parameter real zt = 1500;
     parameter real c1 = 0;
+    parameter real c2 = 0;
     parameter real b1 = 0;
     parameter real b2 = 0;
     parameter real b3 = 0;
@@ -78,7 +79,8 @@ module rebcon(in, out, trim0, trim1, trim2, trim3, vdd, vss);
         I(vt1) <+ gn * (V(vt1) - tn * ddt(V(vt)));
         I(vt2) <+ gn * (V(vt2) - tn * ddt(V(vt1)));
         I(vt) <+ gn * (V(vt) + b1 / tn * V(vt1) + b2 / (tn * tn) * V(vt2)
-                       + b3 / (tn * tn) * ddt(V(vt2)) - zt * (V(iz) + c1 * ddt(V(iz))) / rs);
+                       + b3 / (tn * tn) * ddt(V(vt2))
+                       - zt * (V(iz) + c1 / tn * V(iz1) + c2 / (tn * tn) * V(iz2)) / rs);
 
         // clip and output
         vlin = vdark + V(vt);

@@ -11,7 +11,7 @@ v(out)/ix = (iz/ix)*(v(out)/iz) holds exactly in the small signal. Fitted forms:
 
     Zin(s)  = (rin + rn*s) / (1 + d1*s + d2*s^2)                 1 MHz to 1.5 GHz
     A(s)    = ai / (1 + a1*s + a2*s^2 + a3*s^3)                  1 MHz to 1.5 GHz
-    Zt(s)   = zt * (1 + c1*s) / (1 + b1*s + b2*s^2 + b3*s^3)     1 MHz to 3 GHz
+    Zt(s)   = zt * (1 + c1*s + c2*s^2) / (1 + b1*s + b2*s^2 + b3*s^3)   1 MHz to 3 GHz
 
 Zt is the TIA and driver's open-circuit transimpedance. The block is run with its
 0.5 pF load, so the loaded response is multiplied by (1 + s*CL*rout), rout being the
@@ -39,7 +39,7 @@ from .spice import ROOT, SimulationError, run
 LOAD_F = 0.5e-12
 GAIN_BAND_HZ = 1.5e9
 TIA_BAND_HZ = 3e9
-ORDERS = {"input": (1, 2), "gain": (0, 3), "transimpedance": (1, 3)}
+ORDERS = {"input": (1, 2), "gain": (0, 3), "transimpedance": (2, 3)}
 COMPRESSION_DB = 1.0
 CARD_MARK = "* model card"
 PATTERN_MARK = "* pattern"
@@ -155,8 +155,8 @@ def parameters(conveyor, tia):
     freq, loaded = _band(tia["freq"], tia["zt"], TIA_BAND_HZ)
     open_circuit = loaded * (1 + 2j * np.pi * freq * LOAD_F * rout)
     numerator, denominator = _stable_fit(freq, open_circuit, *ORDERS["transimpedance"], "the transimpedance")
-    values.update(zt=numerator[0], c1=numerator[1] / numerator[0], b1=denominator[1], b2=denominator[2],
-                  b3=denominator[3], rout=rout)
+    values.update(zt=numerator[0], c1=numerator[1] / numerator[0], c2=numerator[2] / numerator[0],
+                  b1=denominator[1], b2=denominator[2], b3=denominator[3], rout=rout)
     quality["fit_zt_db"] = fit.worst_error_db(numerator, denominator, freq, open_circuit)
 
     slope = dc_slope(tia["dc_current"], tia["dc_out"], conveyor["iz_dark"])
