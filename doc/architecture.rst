@@ -97,7 +97,7 @@ the level-shift servo on its replica. Each is opened by Tian's method at a port 
 cells, the boost at the shunt's gate (gls to gl of ``ccii``) and the servo at plsd to pls
 of ``ccbias``, with the whole macro around it, and the worse margin is the figure of the
 local_loop_phase_margin row. With T0 near 1 the boost's DC loop gain is 0.3 to 0.9 dB,
-so its margin is large (124 to 149 degrees in the sign-off run). The TIA and the driver
+so its margin is large (122 to 148 degrees in the sign-off run). The TIA and the driver
 loops are opened the same way, at their input gates. The top level, ``rebcon_core``, carries both sides of every
 loop on its ports, and the conveyor's Z output on a port of its own (zc) for the
 dark-current probe; ``rebcon`` closes them all.
@@ -111,7 +111,7 @@ of uncancelled supply-following capacitance at Z, and the TIA and the driver at 
 -40 dB each on their own supply pins. The third revision adds the budgets below, at
 every corner and crossing.
 
-The measured column comes from ``signoff run signoff/rebcon.toml`` on 2026-12-24 with
+The measured column comes from ``signoff run signoff/rebcon.toml`` on 2026-12-25 with
 ccii and rcomp as extracted and the other cells as schematics, unless it names another
 run.
 
@@ -126,10 +126,10 @@ run.
      - -27.6 (ss_hot) to -31.4 dB (``psr.x_gain_db``), not met
    * - uncancelled supply-following capacitance at Z; TIA and driver paths
      - 12 fF at Z; -40 dB on each own pin
-     - the X path and the rest split in ``runs/psr_paths.md`` (``make psr-paths``): at 100 MHz the rest is -10.4 dB at tt and -6.6 dB at ss_hot, and the TIA and the driver give -24 and -27 dB at tt, not met
+     - the X path and the rest split in ``runs/psr_paths.md`` (``make psr-paths``): at 100 MHz the rest is -9.4 dB at tt and -5.4 dB at ss_hot, and the TIA and the driver give -23 and -26 dB at tt, not met
    * - supply rejection, 1 to 100 MHz
      - -26 dB at every corner
-     - -7.4 (ff_cold) to -2.9 dB (ss_hot), not met
+     - -6.7 (ff_cold) to -1.8 dB (ss_hot), not met; the driver's zero took about 1 dB of it
    * - noise at 50 MHz
      - 17 pA/rtHz at ff_hot
      - 19.3 pA/rtHz at ff_hot, 14.2 to 18.3 at the other corners (``noise`` bench); breakdown by device in ``runs/noise_ff_hot.md``; the row's 20 is met, the budget is not
@@ -138,13 +138,13 @@ run.
      - at least 50.9 mV (ff_hot) at the five corners; 15.9 to 47.5 mV at five crossings (``runs/crossings.md``, schematic), not met there
    * - bandwidth
      - at least 130 MHz
-     - 125.5 MHz at ss_cold, 131.2 at ss_hot, 150 to 168 elsewhere, not met at ss_cold
+     - 136.9 MHz at ss_cold, 147.5 at ss_hot, 167 to 190 elsewhere, with the driver's zero near 150 MHz; 125.5 MHz at ss_cold without it
    * - conveyor current gain
      - flat to three times the bandwidth
-     - falls 3 dB at 113 MHz at ss_cold and 150 MHz at tt (the model's conveyor block runs), and the band at 1 pF (146 MHz at tt) is no wider than at 10 pF (150 MHz, ``make plots``), not met
+     - falls 3 dB at 113 MHz at ss_cold and 150 MHz at tt (the model's conveyor block runs), not met; with the driver's zero the band at 1 pF is 197 MHz at tt against 167 at 10 pF (``make plots``)
    * - transimpedance
      - at least 67 dBOhm
-     - 67.15 (ff_cold) to 68.8 dBOhm
+     - 67.16 (ff_cold) to 68.8 dBOhm
    * - Zin's zero where the boost runs out
      - 400 MHz or above at the lowest trimmed Rin
      - not measured by a bench of its own; the pending list gives a scratch reading
@@ -168,7 +168,7 @@ run.
      - 86.2 degrees at ff_cold (``loop_local``, the worse of the two; the boost alone keeps more than 100 degrees)
    * - input loop (Rcomp) phase margin
      - at least 55 degrees at every code
-     - 60.4 degrees at the trimmed code (ss_cold); at least 51.7 degrees over the 16-code sweep (ff_cold, code 15, ``runs/codes.md``, schematic), where code 15 lies below the window
+     - 60.7 degrees at the trimmed code (ss_cold); at least 52.2 degrees over the 16-code sweep (ff_cold, code 15, ``runs/codes.md``, schematic), where code 15 lies below the window
    * - power at tt
      - at most 7 mW
      - 6.87 mW (``power`` bench)

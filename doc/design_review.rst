@@ -405,7 +405,7 @@ feedback resistor 2.1 kOhm; the Z cascode is 0.235 um long; and the PMOS sources
        pole falls near the band and puts a zero in Zin that the input loop cannot take.
      - blocks rcomp_phase_margin
      - T0 was cut to about 1 and the mirror built of 0.15 um units. The input loop keeps at
-       least 60.4 degrees at the trimmed code in the sign-off run and at least 56.6
+       least 60.7 degrees at the trimmed code in the sign-off run and at least 56.9
        degrees over 200 samples at ss_cold (``runs/mismatch.md``). The zero of Zin was
        not separated by a bench of its own; see the budget table in Conveyor.
      - ``rcomp_phase_margin``; ``make codes``; ``make mismatch``
@@ -436,16 +436,16 @@ feedback resistor 2.1 kOhm; the Z cascode is 0.235 um long; and the PMOS sources
      - At ff_cold the transimpedance falls towards the 67 dBOhm budget once the conveyor's
        gain leaks into Z's output conductance.
      - medium: transimpedance budget
-     - Rf raised to 2.1 kOhm. The sign-off run reads 67.15 dBOhm at ff_cold.
+     - Rf raised to 2.1 kOhm. The sign-off run reads 67.16 dBOhm at ff_cold.
      - ``transimpedance``
    * - R20
      - A boost loop near the band makes Zin inductive and costs the input loop its
        margin.
      - blocks rcomp_phase_margin
      - T0 near 1 at about 0.37 mA in the follower. The boost's DC loop gain is 0.3 to
-       0.9 dB, it crosses at 32 to 74 MHz and keeps 124 to 149 degrees at the five corners
+       0.9 dB, it crosses at 33 to 74 MHz and keeps 122 to 148 degrees at the five corners
        in the sign-off run (1.1 dB and 83 MHz at most at the crossings). The input loop
-       keeps at least 60.4 degrees at the trimmed code in the sign-off run.
+       keeps at least 60.7 degrees at the trimmed code in the sign-off run.
      - the input bench; ``make codes`` at ff_cold and ff_hot; ``loop_local``
    * - R21
      - A flipped follower without a level shift sits in triode at ff_hot.
@@ -460,7 +460,7 @@ feedback resistor 2.1 kOhm; the Z cascode is 0.235 um long; and the PMOS sources
      - blocks transimpedance and the supply budget
      - The resistor carries only the diode's current, and Z receives 2 (If - Isx), which
        does not depend on how the current divides between the diode and the shunt. The
-       transimpedance is 67.15 to 68.8 dBOhm in the sign-off run. The conveyor's gain into
+       transimpedance is 67.16 to 68.8 dBOhm in the sign-off run. The conveyor's gain into
        the TIA reads 1.45 to 1.60 at 10 MHz (the model's block runs), because Z's output
        conductance takes the rest.
      - ``transimpedance`` (ac bench at ff_hot and ff_cold); ``make psr-paths``
@@ -482,3 +482,82 @@ feedback resistor 2.1 kOhm; the Z cascode is 0.235 um long; and the PMOS sources
        run), above twice the link's 60 uA peak. The compression stretch row is still
        missed at ss_cold.
      - ``runs/compression.md``; ``function`` (link bench) at every corner
+
+Review of the driver's equalizing zero
+--------------------------------------
+
+With the third revision built, the bandwidth stayed under its 130 MHz budget at ss_cold
+(125.5 MHz with the core extracted), set by the conveyor's current gain. The change puts
+a capacitor across the driver's input resistor R2, so that the driver's zero offsets the
+conveyor's roll-off, and gives the model's TIA and driver form one zero. Its text, with
+the figures of the sign-off run before it and the budgets, was given with the
+specification alone to one reviewer with no part in it, before it was built. The
+reviewer worked by hand calculation and ran no simulator. Its findings are D1 to D8.
+The capacitor was first proposed alone (0.94 pF); the built form adds R2's twin in
+series, as D2 asks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 14 30 21
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - The zero alone cannot lift the response above its 10 MHz value, so the peaking
+       seen rides on a lift already there, and the fast corners, where the zero sits
+       lowest against the conveyor's pole, were not run.
+     - medium
+     - Run at every corner. The peak above the 10 MHz value is 0.3 dB (ff_hot) to
+       0.75 dB (ss_cold, near 75 MHz), under 1 dB everywhere (scratch ``ac`` runs at the
+       five corners, core extracted); the eye is measured at every corner.
+     - ``bandwidth``; ``function`` and ``function_typical`` (link bench); ``make plots``
+   * - D2
+     - With the capacitor alone the lift keeps rising out of band, to 6 to 8 dB near
+       600 to 700 MHz, boosting the TIA's noise and disturbances from the logic.
+     - low
+     - R2's twin (580 Ohm) in series with the capacitor: the zero sits near 150 MHz and a
+       pole at twice it, so the lift stops at 6 dB.
+     - ``noise``; ``make noise-contrib``; ``make psr-paths``
+   * - D3
+     - The driver's loop margin now depends on its source; from a stiff source it would
+       lose 18 to 19 degrees.
+     - low
+     - The loop is measured in place, with the TIA driving it.
+     - ``driver_phase_margin`` (``loop_driver``)
+   * - D4
+     - The TIA's input impedance turns inductive at the fast corners, and it loads Z, so
+       the Rcomp loop must be measured again.
+     - medium
+     - Measured again at every corner and code: at least 60.7 degrees at the trimmed
+       code in the sign-off run and 52.2 degrees over the 16-code sweep.
+     - ``rcomp_phase_margin``; ``make codes``; ``make mismatch``
+   * - D5
+     - A fit of magnitude alone cannot tell the zero's sign, and the bandwidth check
+       would pass either way.
+     - medium
+     - The fit is of the complex response, which gives the sign. A test fits a known zero
+       in either half plane and finds each with its sign, and every fit still refuses
+       poles outside the left half plane.
+     - ``tests/test_model.py``; ``model_bandwidth``
+   * - D6
+     - Ripple at the TIA's output passes the driver about 0.5 dB louder at 100 MHz.
+     - medium (the row is already missed)
+     - Recorded: the sign-off run reads -6.7 to -1.8 dB against -7.4 to -2.9 dB before the
+       change, about 1 dB worse. The supply row stays pending.
+     - ``supply_rejection`` (pending); ``make psr-paths``
+   * - D7
+     - With fast passives the zero moves up and the lift at 135 MHz falls, so ss_cold
+       keeps only about 2% over the budget.
+     - low
+     - The crossings run holds ss_cold with fast passives.
+     - ``runs/crossings.md`` (ss_cold_passive_bcs)
+   * - D8
+     - If the noise were referred by the 10 MHz gain, the lift at 50 MHz would read as
+       noise at ff_hot.
+     - low
+     - The noise bench refers the output noise by the transfer at 50 MHz itself (ngspice's
+       input-referred noise), so the lift cancels.
+     - ``noise``

@@ -4,12 +4,12 @@ rebcon is the optical receiver front end of an industrial infrared data-link chi
 
 The photodiode never sees a gain stage. A class-II current conveyor holds the diode's node (X, the pin `in`) near 0.3 V through a low input impedance and copies the diode current twice into a small shunt-feedback TIA. A dummy copy (ZB) runs into a trimmed rppd string, Rcomp, whose tap drives the conveyor's Y input. That positive feedback pulls the input resistance from the follower's boosted 1/gm (about 70 Ohm at tt) down to about 28 Ohm, which keeps the input pole far above the signal band. The tap is chosen once per die by a tester-style measurement at 27 C and 1.2 V and then holds at every corner.
 
-X is a flipped voltage follower. One constant PMOS source feeds the follower's drain, and the current that the follower does not pass goes through a small level-shift resistor into an NMOS diode, whose gate line also drives the X shunt. The shunt is the mirror's second input, so the copied current never passes through a PMOS device, a fold or a second loop. Each PMOS source whose current reaches Z has a scaled twin on the same gate line that takes the same current back out there, so their bias errors and supply ripple cancel and the conveyor sends little dark current into the TIA. The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PCells and simulated as extracted; the TIA, driver and bias stay schematics with estimated wire loads.
+X is a flipped voltage follower. One constant PMOS source feeds the follower's drain, and the current that the follower does not pass goes through a small level-shift resistor into an NMOS diode, whose gate line also drives the X shunt. The shunt is the mirror's second input, so the copied current never passes through a PMOS device, a fold or a second loop. Each PMOS source whose current reaches Z has a scaled twin on the same gate line that takes the same current back out there, so their bias errors and supply ripple cancel and the conveyor sends little dark current into the TIA. The conveyor and the Rcomp string are drawn by KLayout scripts from the kit's PCells and simulated as extracted; the TIA, driver and bias stay schematics with estimated wire loads. The driver carries a zero near 150 MHz (a capacitor with a resistor in series across its input resistor), which offsets the conveyor's roll-off at the band's edge.
 
 ```
  photodiode           +------------------ ccii (drawn) ------------------+
  (bench model)  in    | X  NMOS follower, drain d on the top PMOS source  Z |--- 2 Ipd ---> tia ----> driver ----> out
-  10 pF  ------------>| Y  PMOS level shifter                            ZB |--- 0.42 Ipd -+ (CS, Rf)  (CS, R2f/R2)  (0.5 pF)
+  10 pF  ------------>| Y  PMOS level shifter                            ZB |--- 0.42 Ipd -+ (CS, Rf)  (CS, R2f/R2, zero)
                       |    d - level shift - NMOS diode; X shunt on its gate |              |
                       |    Z, ZB: PMOS twins, NMOS copies, fold into ZB     |              v
                       +------------------------------------------------------+   rcomp (drawn): 94 to 182 Ohm in 16 taps,
@@ -32,31 +32,31 @@ The macro holds no logic: the trim pins steer the switch tree directly, with one
 
 ## Results
 
-Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-24 on this tree: the conveyor (ccii) and the Rcomp string as extracted from their drawn layouts, ccbias, the TIA, the driver and the bias as schematics with estimated wire loads. signoff labels such a mixed run "on the schematic", since four of its cells are schematics. The trimmed rows run the trim search for each corner and sample first, and the two model rows come from the Verilog-A model fitted from block runs at each corner. Worst corner first, then the range over the five corners. The [datasheet](doc/datasheet.md) gives min, typ and max of each figure with the conditions.
+Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-25 on this tree: the conveyor (ccii) and the Rcomp string as extracted from their drawn layouts, ccbias, the TIA, the driver and the bias as schematics with estimated wire loads. signoff labels such a mixed run "on the schematic", since four of its cells are schematics. The trimmed rows run the trim search for each corner and sample first, and the two model rows come from the Verilog-A model fitted from block runs at each corner. Worst corner first, then the range over the five corners. The [datasheet](doc/datasheet.md) gives min, typ and max of each figure with the conditions.
 
 | row | limit | worst | range | status |
 | --- | --- | --- | --- | --- |
-| bandwidth | at least 100 MHz | 125 MHz (ss_cold) | 125 to 168 | met |
-| transimpedance | at least 66 dBOhm | 67.1 dBOhm (ff_cold) | 67.1 to 68.8 | met |
+| bandwidth | at least 100 MHz | 137 MHz (ss_cold) | 137 to 190 | met |
+| transimpedance | at least 66 dBOhm | 67.2 dBOhm (ff_cold) | 67.2 to 68.8 | met |
 | input resistance after trim | 20 to 40 Ohm | 37.8 Ohm (ss_hot) | 22.6 to 37.8 | met |
 | input resistance, 20 mismatch samples | 20 to 40 Ohm | 39.3 Ohm (ss_hot) | 22.2 to 39.3 | met |
-| supply rejection, 1 to 100 MHz | at most -20 dB | -2.9 dB (ss_hot) | -7.4 to -2.9 | missed at every corner |
-| TIA phase margin | at least 55 deg | 120 deg (ff_cold) | 120 to 126 | met |
-| Rcomp loop phase margin | at least 55 deg | 60.4 deg (ss_cold) | 60.4 to 70.5 | met |
-| driver phase margin | at least 55 deg | 89.5 deg (tt) | 89.5 to 91.4 | met |
+| supply rejection, 1 to 100 MHz | at most -20 dB | -1.8 dB (ss_hot) | -6.7 to -1.8 | missed at every corner |
+| TIA phase margin | at least 55 deg | 116 deg (ff_cold) | 116 to 123 | met |
+| Rcomp loop phase margin | at least 55 deg | 60.7 deg (ss_cold) | 60.7 to 70.8 | met |
+| driver phase margin | at least 55 deg | 90.8 deg (tt) | 90.8 to 93.0 | met |
 | local loops (boost loop, level-shift servo) | at least 55 deg | 86.2 deg (ff_cold) | 86.2 to 88.5 | met |
 | input noise at 50 MHz | at most 20 pA/rtHz | 19.3 pA/rtHz (ff_hot) | 14.2 to 19.3 | met |
 | power at tt | at most 8 mW | 6.87 mW | | met |
 | link errors, 155 Mb/s PRBS-7 | 0 | 0 | 0 at every corner | met |
-| eye opening at tt | at least 70% | 93.2% | | met |
+| eye opening at tt | at least 70% | 92.6% | | met |
 | start-up, 1 us and 100 us ramps | at most 20 us | 8.7 us (ss_hot) | 5.1 to 8.7 | met |
 | saturation margin, every conveyor device (own row) | at least 0 | 50.9 mV (ff_hot) | 50.9 to 97.4 mV | met |
 | X in the dark (own row) | 0.24 to 0.40 V | 0.257 V (ss_cold) | 0.257 to 0.376 | met |
 | dark current into the TIA, 20 samples (own row) | -20 to 20 uA | 29.7 uA (ff_hot) | -13.8 to 29.7 | missed: 5 of 100 samples, at ff_hot and ff_cold |
-| model bandwidth error (model against transistors) | at most 10% | 0.53% (ss_hot) | 0.03 to 0.53 | met |
-| 1 dB compression, on the model (stretch) | at least 150 uA | 94 uA (ss_cold) | 94 to 168 | missed at four corners |
+| model bandwidth error (model against transistors) | at most 10% | 4.4% (ss_cold) | 2.9 to 4.4 | met |
+| 1 dB compression, on the model (stretch) | at least 150 uA | 92 uA (ss_cold) | 92 to 166 | missed at four corners |
 
-The drawn core alone, `signoff run signoff/core.toml` on the same day: zero DRC errors and an LVS match for both cells (ccii 40,499 um², rcomp 97,905 um²), the trimmed input resistance with the core extracted and the rest as schematics met at the five corners (22.6 to 37.8 Ohm), our own LU.b and wide-line counts at zero, and the planted layout fault caught. It ends SIGNOFF PASS.
+The drawn core alone, `signoff run signoff/core.toml` on 2026-12-24 (the driver, changed after it, is not part of that configuration): zero DRC errors and an LVS match for both cells (ccii 40,499 um², rcomp 97,905 um²), the trimmed input resistance with the core extracted and the rest as schematics met at the five corners (22.6 to 37.8 Ohm), our own LU.b and wide-line counts at zero, and the planted layout fault caught. It ends SIGNOFF PASS.
 
 Both planted circuit faults are caught in the same run: the driver's feedback resistor drawn at its input resistor's length fails the transimpedance row, and the Y wire's load estimate entered in picofarads fails the model's bandwidth row, because the block runs that fit the model keep the intended estimate while the whole macro does not. The datasheet (`doc/datasheet.md`) gives the electrical table with min, typ and max, the trim procedure for the tester, the behavioural model and the curves.
 

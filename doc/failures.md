@@ -107,6 +107,9 @@ Runs named `scratch` are `signoff sim` runs of the project's benches on a scratc
 | The follower sat in triode at ff_hot with its drain on the diode | a flipped follower's Vds is the diode's Vgs less the shunt's Vds | a level shift of 40 mV, then 80 mV at tt, between d and the diode |
 | The Z cascode had 47 mV at ff_hot and the Z twin 49 mV at ss_hot, short of the 50 mV budget (scratch `op` runs, schematic) | Z sits at the TIA's input level, which is lowest at ff_hot and highest at ss_hot | the cascode 0.235 um long, where the halo gives it the higher threshold (0.3 um gave 37 mV, 0.2 um left the copy below it 41 mV), and the PMOS sources' rppd 27 um instead of 28: at least 50 mV at the five corners |
 | The copies' mean offset sent about 25 uA into the TIA at tt | the 0.15 um copies follow their drain voltage by about 45% per volt, and Z sits above gl | the Z twin is twice the top source plus one unit |
+| With 0.94 pF alone across the driver's R2, the model's bandwidth came out 13.6 to 14.1% off the transistors' (scratch `model` runs at ss_cold and ff_cold, core extracted) | the model's TIA and driver form had poles only | the form gains a numerator, fitted from the complex response: 0.5 to 1.4% (same runs) with one zero |
+| With one zero the model's fit of the TIA and driver block fell back to two poles and read zt 7% high at tt (1802 Ohm against the block's 1692 at 10 MHz), so the model's compression point fell by about 8% (a `make compression` run, since replaced) | the block also has a far zero in the right half plane (near 6.8 GHz), which the form with one zero and three poles could only follow with a pole outside the allowed range | two zeros (c1, c2): zt 1690 Ohm at tt and the bandwidth 2.9 to 4.4% off the transistors' (scratch `model` runs at tt, ss_cold and ff_hot) |
+| With the capacitor alone the driver's lift kept rising out of band, to 6 to 8 dB near 600 to 700 MHz (review finding D2) | nothing stopped the zero's rise below the driver's own poles | R2's twin in series with the capacitor, a pole at twice the zero |
 
 | row | attempt | change | result |
 | --- | --- | --- | --- |
@@ -122,12 +125,14 @@ Runs named `scratch` are `signoff sim` runs of the project's benches on a scratc
 | bandwidth budget (130 MHz) | 2, not kept | the mirror's degeneration cut by 40% | 130.6 MHz at ss_cold, but the follower kept 2 mV at ff_hot and the nominal dark current moved to -24 uA (scratch `ac` at ss_cold, extracted; `op` at ff_hot and ss_hot) |
 | bandwidth budget (130 MHz) | 3, not kept | the TIA's input device from 36 to 48 um, for a lower input impedance at Z | 128.6 MHz at ss_cold, but the Z cascode kept 27 mV at ff_hot (same runs) |
 | bandwidth budget (130 MHz) | 4, not kept | the mirror's units 0.13 um long instead of 0.15 | 126.6 MHz at ss_cold, and the nominal dark current rose to 26 uA at ff_hot (same runs) |
+| bandwidth budget (130 MHz) | 5 | a zero in the driver, outside the conveyor: R2's twin and 0.94 pF across the driver's 580 Ohm input resistor, reviewed before it was built | 136.9 MHz at ss_cold, 147.5 at ss_hot, 167 to 190 elsewhere, met (`signoff run`, core extracted); peaking above the 10 MHz value at most 0.75 dB (scratch `ac` runs) |
+| supply rejection | 10 | the driver's zero (attempt 5 of the bandwidth budget) | tt -3.8, ss_cold -4.0, ss_hot -1.8, ff_cold -6.7, ff_hot -5.7 dB, about 1 dB worse at each corner (`signoff run`, core extracted) |
 
-Supply rejection, analysis of the third revision. The recorded supply paths at tt split the output at 100 MHz into the X path (-5.3 dB, X at -29.3 dB) and the rest (-10.4 dB); at ss_hot they are -3.7 and -6.6 dB. X follows the supply at -34 to -37 dB already at 1 MHz, so its path is not a capacitance at X but the level shifter: its source has no cascode, and its drain conductance and its drain junction to a well at vdd push ripple into g, which the follower copies onto X. At 100 MHz the photodiode's 10 pF turns X ripple into current with 6.3 mS, so X must stay near -45 dB for its path alone to be 20 dB down, 15 dB under today. A cascode on that source did not fit the servo's range at 1.08 V (table above). The remaining paths need the level shifter's source on a rail filtered where the room allows, or a level shift that needs no current source from vdd, for example a follower gate driven from a replica-referenced line. Either is a change of topology, which needs its own review. The rest at 100 MHz holds the TIA's and driver's own paths (-24 and -27 dB, budget -40) and what the twins leave at Z.
+Supply rejection, analysis of the third revision. The recorded supply paths at tt split the output at 100 MHz into the X path (-4.3 dB, X at -29.3 dB) and the rest (-9.4 dB); at ss_hot they are -2.5 and -5.4 dB. Both are about 1 dB higher than before the driver's zero, which lifts everything that reaches the TIA's output near 100 MHz. X follows the supply at -34 to -37 dB already at 1 MHz, so its path is not a capacitance at X but the level shifter: its source has no cascode, and its drain conductance and its drain junction to a well at vdd push ripple into g, which the follower copies onto X. At 100 MHz the photodiode's 10 pF turns X ripple into current with 6.3 mS, so X must stay near -45 dB for its path alone to be 20 dB down, 15 dB under today. A cascode on that source did not fit the servo's range at 1.08 V (table above). The remaining paths need the level shifter's source on a rail filtered where the room allows, or a level shift that needs no current source from vdd, for example a follower gate driven from a replica-referenced line. Either is a change of topology, which needs its own review. The rest at 100 MHz holds the TIA's and driver's own paths (-23 and -26 dB at tt, budget -40) and what the twins leave at Z.
 
 Noise, analysis of the third revision. Every corner meets the row; at ff_hot the degeneration resistors of the top source, the shunt and the diode lead with 7.3, 6.9 and 6.8 pA/rtHz, then the Z twin's, the shunt copy's and the diode copy's (5.2, 5.0, 4.7) and the level shifter (4.7) (`make noise-contrib`, schematic). A degenerated source's noise current is about sqrt(4kT I / Vdeg), so the 17 pA/rtHz budget needs about a third more drop across each, which the 50 mV saturation budget at ff_hot does not leave.
 
-Bandwidth, analysis. At ss_cold the conveyor's current gain into the TIA falls 3 dB at 113 MHz (model block runs, extracted), while the TIA and driver reach 845 MHz, so the conveyor sets the band. Its gain passes two poles: the mirror's gate line gl, where about 1.2 mm of 0.15 um gates sit on (gm of the diode plus the shunt), and Z, where about 2 pF (the Z twin, the cascode's 800 um drain and 0.35 pF of extracted wiring) sits on the TIA's input impedance. Attempts 2 to 4 moved one pole each by a few per cent and each cost the 50 mV budget or the dark current. The extracted wiring took about 17% off the schematic's bandwidth. Meeting 130 MHz at ss_cold needs a lower impedance at Z (a common-gate TIA input) or less gate area on gl for the same current gain, a change of topology that needs its own review.
+Bandwidth, analysis. At ss_cold the conveyor's current gain into the TIA falls 3 dB at 113 MHz (model block runs, extracted), while the TIA and driver reach 845 MHz, so the conveyor sets the band. Its gain passes two poles: the mirror's gate line gl, where about 1.2 mm of 0.15 um gates sit on (gm of the diode plus the shunt), and Z, where about 2 pF (the Z twin, the cascode's 800 um drain and 0.35 pF of extracted wiring) sits on the TIA's input impedance. Attempts 2 to 4 moved one pole each by a few per cent and each cost the 50 mV budget or the dark current. The extracted wiring took about 17% off the schematic's bandwidth. Inside the conveyor, 130 MHz at ss_cold needs a lower impedance at Z (a common-gate TIA input) or less gate area on gl for the same current gain, a change of topology. The budget was met instead by a zero in the driver (attempt 5), which lifts the response where the conveyor rolls off; the conveyor's own current gain still falls 3 dB at 113 MHz at ss_cold.
 
 ## Behavioural model
 
@@ -152,6 +157,7 @@ A cure needs the pz line derived from the pb line, so that the copies' drains fo
 
 | compression (stretch) | 4 | the second revision: the dark current as the difference of matched pairs, m at Z's level | dark current -19.5 to +15.8 uA over the corners and 20 samples; 1 dB compression 167 to 214 uA at four corners, 123 uA at ss_cold (`signoff run`, core extracted) |
 | compression (stretch) | 5 | the third revision | 1 dB compression 94 (ss_cold) to 168 uA (ff_hot), met at ff_hot only; the dark output sits at 0.57 to 0.62 V against a clip at 0.86 to 1.05 V (`signoff run`, core extracted; runs/compression.md) |
+| compression (stretch) | 6 | the driver's zero, and the model's TIA and driver form with two zeros | 92 (ss_cold) to 166 uA (ff_hot) on the model, against the transistors' 89 to 152 uA (`signoff run`, core extracted; runs/compression.md) |
 
 At ss_cold the fold takes photocurrent only up to the mirror input's dark current, about 0.13 mA there (the fold source less the follower's current), so the output's clip is not what limits that corner. Four more units of the fold source and its twins would reach 150 uA there for about 0.2 mW; not done, because the stretch row gates nothing and the power budget is 7 mW.
 

@@ -15,12 +15,12 @@ Both are given at 50 uA, 100 uA, 150 uA, 200 uA, 300 uA.
 
 | corner | code | dark out V | vhi V | 0.1 dB uA | 1 dB uA | loss dB | linearity % | transistors 1 dB uA |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 7 | 0.595 | 0.999 | 63 | 147 | 0.06 / 0.31 / 1.06 / 2.48 / 5.67 | 0.3 / 1.6 / 6.0 / 15.1 / 34.9 | 144 |
-| ss_cold | 9 | 0.614 | 0.858 | 52 | 94 | 0.09 / 1.24 / 3.86 / 6.37 / 10.01 | 0.6 / 7.8 / 24.9 / 40.3 / 58.8 | 89 |
-| ss_hot | 9 | 0.617 | 0.947 | 33 | 105 | 0.20 / 0.90 / 2.39 / 4.33 / 7.70 | 0.8 / 4.3 / 12.9 / 24.4 / 43.1 | 89 |
-| ff_cold | 4 | 0.569 | 0.924 | 65 | 149 | 0.05 / 0.30 / 1.02 / 2.42 / 5.60 | 0.2 / 1.5 / 5.8 / 14.8 / 34.7 | 144 |
-| ff_hot | 4 | 0.596 | 1.047 | 62 | 168 | 0.07 / 0.27 / 0.74 / 1.62 / 4.19 | 0.3 / 1.2 / 3.7 / 8.9 / 24.8 | 152 |
+| tt | 7 | 0.595 | 0.999 | 62 | 145 | 0.06 / 0.33 / 1.12 / 2.58 / 5.80 | 0.3 / 1.7 / 6.4 / 15.8 / 35.7 | 144 |
+| ss_cold | 9 | 0.614 | 0.858 | 51 | 92 | 0.10 / 1.33 / 4.03 / 6.56 / 10.20 | 0.7 / 8.4 / 26.0 / 41.4 / 59.7 | 89 |
+| ss_hot | 9 | 0.617 | 0.947 | 33 | 103 | 0.21 / 0.93 / 2.49 / 4.45 / 7.84 | 0.9 / 4.5 / 13.5 / 25.2 / 43.8 | 89 |
+| ff_cold | 4 | 0.569 | 0.924 | 64 | 147 | 0.06 / 0.31 / 1.07 / 2.52 / 5.73 | 0.3 / 1.6 / 6.1 / 15.5 / 35.5 | 144 |
+| ff_hot | 4 | 0.596 | 1.047 | 61 | 166 | 0.07 / 0.28 / 0.76 / 1.67 / 4.28 | 0.3 / 1.3 / 3.9 / 9.3 / 25.4 | 152 |
 
-The lowest 1 dB compression point is 94 uA at ss_cold; the stretch row asks for at least 150 uA.
+The lowest 1 dB compression point is 92 uA at ss_cold; the stretch row asks for at least 150 uA.
 
-The model's 1 dB point lies 2 to 18% above the transistors'. Its only nonlinearity is the clip at the output, fitted from the TIA block, so it leaves out any compression ahead of the TIA.
+The model's 1 dB point lies 1 to 16% above the transistors'. Its only nonlinearity is the clip at the output, fitted from the TIA block, so it leaves out any compression ahead of the TIA.

@@ -8,92 +8,92 @@ signoff sim's own lines, quoted as it printed them.
 | corner | bench | figures | signoff sim |
 | --- | --- | --- | --- |
 | ss_cold_high | op | x_v = 0.2745, y_v = 0.02003, level_shift_v = 0.2545, dark_ua = 5.104, sat_margin_v = 0.09992, sat_ccii_ls = 0.5089, sat_ccii_lss = 0.4362, sat_ccii_fx = 0.2333, sat_ccii_pt = 0.4663, sat_ccii_md = 0.3828, sat_ccii_sx = 0.1036, sat_ccii_mz = 0.46, sat_ccii_czs = 0.2628, sat_ccii_mzs = 0.09992, sat_ccii_pz = 0.4408, sat_ccii_mb = 0.4384, sat_ccii_mbs = 0.4229, sat_ccii_pb = 0.4629, sat_ccii_fb = 0.4438, sat_ccb_srp = 0.2637, sat_ccb_src = 0.3933, sat_ccb_srd = 0.2729, sat_ccb_vap = 0.9371, sat_ccb_mpf = 0.4533, sat_ccb_mpfs = 0.511, sat_ccb_lsr = 0.4897, sat_ccb_lsrs = 0.4548, sat_ccb_fxr = 0.9552, sat_ccb_sxr = 0.1358, sat_ccb_ta = 0.3814, sat_ccb_pa = 0.2925, sat_ccb_pb = 0.3296, sat_ccb_la = 0.3175, sat_ccb_lb = 0.2807, sat_ccb_mc = 0.5469, sat_ccb_md = 0.4564 | row x_level, met on the schematic: 0.274532 V (at least 0.24, at most 0.4) at ss_cold_high<br>row saturation_margin, met on the schematic: 0.099924 V (at least 0) at ss_cold_high |
-| ss_cold_high | input | trim_rin_ohm = 27.5, code = 9, rin_ohm = 20.91, pm_deg = 56.09, crossing_mhz = 168.1 | row input_resistance, met on the schematic: 20.9111 Ohm (at least 20, at most 40) at ss_cold_high<br>row rcomp_phase_margin, met on the schematic: 56.09 deg (at least 55) at ss_cold_high |
-| ss_cold_high | ac | trim_rin_ohm = 27.5, code = 9, zt_dbohm = 68.61, bw_mhz = 168.4 | row bandwidth, met on the schematic: 168.392 MHz (at least 100) at ss_cold_high<br>row transimpedance, met on the schematic: 68.6097 dBOhm (at least 66) at ss_cold_high |
-| ss_cold_high | psr | trim_rin_ohm = 27.5, code = 9, gain_db = -4.891, x_gain_db = -29.34 | row supply_rejection, missed on the schematic: -4.89053 dB (at most -20) at ss_cold_high |
-| ss_cold_high | noise | trim_rin_ohm = 27.5, code = 9, in_pa = 14.1 | row noise, met on the schematic: 14.1003 pA/rtHz (at most 20) at ss_cold_high |
-| ss_cold_high | loop_tia | pm_deg = 116.9, unity_mhz = 100.3, dc_gain_db = 7.375 | row tia_phase_margin, met on the schematic: 116.936 deg (at least 55) at ss_cold_high |
-| ss_cold_high | loop_driver | pm_deg = 91.19, unity_mhz = 772.6, dc_gain_db = 10 | row driver_phase_margin, met on the schematic: 91.1889 deg (at least 55) at ss_cold_high |
-| ss_cold_high | loop_local | boost_pm_deg = 112.4, boost_unity_mhz = 80.14, boost_dc_gain_db = 1.061, servo_pm_deg = 87.37, servo_unity_mhz = 2.034, servo_dc_gain_db = 29.87, pm_deg = 87.37 | row local_loop_phase_margin, met on the schematic: 87.3701 deg (at least 55) at ss_cold_high |
-| ss_cold_high | startup | op_supply_ma = 3.794, settle_us = 7.331 | row startup, met on the schematic: 7.3312 us (at most 20) at ss_cold_high |
+| ss_cold_high | input | trim_rin_ohm = 27.5, code = 9, rin_ohm = 20.9, pm_deg = 56.59, crossing_mhz = 167.6 | row input_resistance, met on the schematic: 20.899 Ohm (at least 20, at most 40) at ss_cold_high<br>row rcomp_phase_margin, met on the schematic: 56.5946 deg (at least 55) at ss_cold_high |
+| ss_cold_high | ac | trim_rin_ohm = 27.5, code = 9, zt_dbohm = 68.63, bw_mhz = 184.2 | row bandwidth, met on the schematic: 184.239 MHz (at least 100) at ss_cold_high<br>row transimpedance, met on the schematic: 68.631 dBOhm (at least 66) at ss_cold_high |
+| ss_cold_high | psr | trim_rin_ohm = 27.5, code = 9, gain_db = -3.78, x_gain_db = -29.31 | row supply_rejection, missed on the schematic: -3.78043 dB (at most -20) at ss_cold_high |
+| ss_cold_high | noise | trim_rin_ohm = 27.5, code = 9, in_pa = 14.09 | row noise, met on the schematic: 14.0891 pA/rtHz (at most 20) at ss_cold_high |
+| ss_cold_high | loop_tia | pm_deg = 113.1, unity_mhz = 90.89, dc_gain_db = 7.375 | row tia_phase_margin, met on the schematic: 113.065 deg (at least 55) at ss_cold_high |
+| ss_cold_high | loop_driver | pm_deg = 92.89, unity_mhz = 712.8, dc_gain_db = 10 | row driver_phase_margin, met on the schematic: 92.8937 deg (at least 55) at ss_cold_high |
+| ss_cold_high | loop_local | boost_pm_deg = 111.4, boost_unity_mhz = 80.28, boost_dc_gain_db = 1.061, servo_pm_deg = 87.37, servo_unity_mhz = 2.034, servo_dc_gain_db = 29.87, pm_deg = 87.37 | row local_loop_phase_margin, met on the schematic: 87.3701 deg (at least 55) at ss_cold_high |
+| ss_cold_high | startup | op_supply_ma = 3.794, settle_us = 7.328 | row startup, met on the schematic: 7.32802 us (at most 20) at ss_cold_high |
 | ff_hot_low | op | x_v = 0.3552, y_v = 0.04218, level_shift_v = 0.3131, dark_ua = 0.9751, sat_margin_v = 0.04121, sat_ccii_ls = 0.3306, sat_ccii_lss = 0.1621, sat_ccii_fx = 0.04121, sat_ccii_pt = 0.06685, sat_ccii_md = 0.1626, sat_ccii_sx = 0.05557, sat_ccii_mz = 0.2712, sat_ccii_czs = 0.05694, sat_ccii_mzs = 0.05302, sat_ccii_pz = 0.05414, sat_ccii_mb = 0.1824, sat_ccii_mbs = 0.1642, sat_ccii_pb = 0.1456, sat_ccii_fb = 0.1834, sat_ccb_srp = 0.165, sat_ccb_src = 0.1003, sat_ccb_srd = 0.08592, sat_ccb_vap = 0.3068, sat_ccb_mpf = 0.2901, sat_ccb_mpfs = 0.1388, sat_ccb_lsr = 0.2902, sat_ccb_lsrs = 0.2009, sat_ccb_fxr = 0.5958, sat_ccb_sxr = 0.06064, sat_ccb_ta = 0.127, sat_ccb_pa = 0.2305, sat_ccb_pb = 0.267, sat_ccb_la = 0.1307, sat_ccb_lb = 0.09462, sat_ccb_mc = 0.2827, sat_ccb_md = 0.2903 | row x_level, met on the schematic: 0.355247 V (at least 0.24, at most 0.4) at ff_hot_low<br>row saturation_margin, met on the schematic: 0.0412104 V (at least 0) at ff_hot_low |
-| ff_hot_low | input | trim_rin_ohm = 28, code = 4, rin_ohm = 36.94, pm_deg = 70, crossing_mhz = 205 | row input_resistance, met on the schematic: 36.941 Ohm (at least 20, at most 40) at ff_hot_low<br>row rcomp_phase_margin, met on the schematic: 70.0043 deg (at least 55) at ff_hot_low |
-| ff_hot_low | ac | trim_rin_ohm = 28, code = 4, zt_dbohm = 66.87, bw_mhz = 181.8 | row bandwidth, met on the schematic: 181.828 MHz (at least 100) at ff_hot_low<br>row transimpedance, met on the schematic: 66.8652 dBOhm (at least 66) at ff_hot_low |
-| ff_hot_low | psr | trim_rin_ohm = 28, code = 4, gain_db = -6.287, x_gain_db = -30.38 | row supply_rejection, missed on the schematic: -6.2875 dB (at most -20) at ff_hot_low |
-| ff_hot_low | noise | trim_rin_ohm = 28, code = 4, in_pa = 19.26 | row noise, met on the schematic: 19.2556 pA/rtHz (at most 20) at ff_hot_low |
-| ff_hot_low | loop_tia | pm_deg = 128.2, unity_mhz = 112.3, dc_gain_db = 5.327 | row tia_phase_margin, met on the schematic: 128.224 deg (at least 55) at ff_hot_low |
-| ff_hot_low | loop_driver | pm_deg = 93.64, unity_mhz = 1174, dc_gain_db = 9.641 | row driver_phase_margin, met on the schematic: 93.6413 deg (at least 55) at ff_hot_low |
-| ff_hot_low | loop_local | boost_pm_deg = 147.7, boost_unity_mhz = 47.17, boost_dc_gain_db = 0.309, servo_pm_deg = 88.13, servo_unity_mhz = 2.655, servo_dc_gain_db = 25.8, pm_deg = 88.13 | row local_loop_phase_margin, met on the schematic: 88.1314 deg (at least 55) at ff_hot_low |
-| ff_hot_low | startup | op_supply_ma = 8.954, settle_us = 6.007 | row startup, met on the schematic: 6.00693 us (at most 20) at ff_hot_low |
+| ff_hot_low | input | trim_rin_ohm = 28, code = 4, rin_ohm = 36.94, pm_deg = 70.18, crossing_mhz = 204.4 | row input_resistance, met on the schematic: 36.9387 Ohm (at least 20, at most 40) at ff_hot_low<br>row rcomp_phase_margin, met on the schematic: 70.1762 deg (at least 55) at ff_hot_low |
+| ff_hot_low | ac | trim_rin_ohm = 28, code = 4, zt_dbohm = 66.88, bw_mhz = 207.9 | row bandwidth, met on the schematic: 207.868 MHz (at least 100) at ff_hot_low<br>row transimpedance, met on the schematic: 66.8758 dBOhm (at least 66) at ff_hot_low |
+| ff_hot_low | psr | trim_rin_ohm = 28, code = 4, gain_db = -5.653, x_gain_db = -30.37 | row supply_rejection, missed on the schematic: -5.6532 dB (at most -20) at ff_hot_low |
+| ff_hot_low | noise | trim_rin_ohm = 28, code = 4, in_pa = 19.25 | row noise, met on the schematic: 19.247 pA/rtHz (at most 20) at ff_hot_low |
+| ff_hot_low | loop_tia | pm_deg = 125.4, unity_mhz = 104.2, dc_gain_db = 5.327 | row tia_phase_margin, met on the schematic: 125.417 deg (at least 55) at ff_hot_low |
+| ff_hot_low | loop_driver | pm_deg = 96.52, unity_mhz = 1032, dc_gain_db = 9.641 | row driver_phase_margin, met on the schematic: 96.519 deg (at least 55) at ff_hot_low |
+| ff_hot_low | loop_local | boost_pm_deg = 146.5, boost_unity_mhz = 48.71, boost_dc_gain_db = 0.309, servo_pm_deg = 88.13, servo_unity_mhz = 2.655, servo_dc_gain_db = 25.8, pm_deg = 88.13 | row local_loop_phase_margin, met on the schematic: 88.1314 deg (at least 55) at ff_hot_low |
+| ff_hot_low | startup | op_supply_ma = 8.954, settle_us = 6.007 | row startup, met on the schematic: 6.00692 us (at most 20) at ff_hot_low |
 | ss_cold_passive_bcs | op | x_v = 0.2668, y_v = 0.01703, level_shift_v = 0.2498, dark_ua = -3.988, sat_margin_v = 0.1027, sat_ccii_ls = 0.5046, sat_ccii_lss = 0.2151, sat_ccii_fx = 0.2245, sat_ccii_pt = 0.261, sat_ccii_md = 0.3829, sat_ccii_sx = 0.1052, sat_ccii_mz = 0.4798, sat_ccii_czs = 0.28, sat_ccii_mzs = 0.1027, sat_ccii_pz = 0.2087, sat_ccii_mb = 0.4484, sat_ccii_mbs = 0.4333, sat_ccii_pb = 0.2407, sat_ccii_fb = 0.4481, sat_ccb_srp = 0.2111, sat_ccb_src = 0.1744, sat_ccb_srd = 0.2799, sat_ccb_vap = 0.6771, sat_ccb_mpf = 0.452, sat_ccb_mpfs = 0.2856, sat_ccb_lsr = 0.4883, sat_ccb_lsrs = 0.2308, sat_ccb_fxr = 0.7289, sat_ccb_sxr = 0.1155, sat_ccb_ta = 0.1682, sat_ccb_pa = 0.2548, sat_ccb_pb = 0.2797, sat_ccb_la = 0.3119, sat_ccb_lb = 0.2872, sat_ccb_mc = 0.3218, sat_ccb_md = 0.4512 | row x_level, met on the schematic: 0.266817 V (at least 0.24, at most 0.4) at ss_cold_passive_bcs<br>row saturation_margin, met on the schematic: 0.102741 V (at least 0) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | input | trim_rin_ohm = 28.5, code = 6, rin_ohm = 30.41, pm_deg = 61.56, crossing_mhz = 181.7 | row input_resistance, met on the schematic: 30.415 Ohm (at least 20, at most 40) at ss_cold_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 61.5617 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | ac | trim_rin_ohm = 28.5, code = 6, zt_dbohm = 66.35, bw_mhz = 174.7 | row bandwidth, met on the schematic: 174.686 MHz (at least 100) at ss_cold_passive_bcs<br>row transimpedance, met on the schematic: 66.3549 dBOhm (at least 66) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | psr | trim_rin_ohm = 28.5, code = 6, gain_db = -6.695, x_gain_db = -29.24 | row supply_rejection, missed on the schematic: -6.69485 dB (at most -20) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | noise | trim_rin_ohm = 28.5, code = 6, in_pa = 14.86 | row noise, met on the schematic: 14.8609 pA/rtHz (at most 20) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_tia | pm_deg = 120.6, unity_mhz = 107, dc_gain_db = 6.464 | row tia_phase_margin, met on the schematic: 120.577 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_driver | pm_deg = 91.55, unity_mhz = 907.4, dc_gain_db = 9.955 | row driver_phase_margin, met on the schematic: 91.5548 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | loop_local | boost_pm_deg = 117.5, boost_unity_mhz = 79.89, boost_dc_gain_db = 1.125, servo_pm_deg = 86.01, servo_unity_mhz = 2.981, servo_dc_gain_db = 29.94, pm_deg = 86.01 | row local_loop_phase_margin, met on the schematic: 86.007 deg (at least 55) at ss_cold_passive_bcs |
-| ss_cold_passive_bcs | startup | op_supply_ma = 4.063, settle_us = 4.813 | row startup, met on the schematic: 4.81261 us (at most 20) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | input | trim_rin_ohm = 28.5, code = 6, rin_ohm = 30.41, pm_deg = 61.8, crossing_mhz = 181 | row input_resistance, met on the schematic: 30.4085 Ohm (at least 20, at most 40) at ss_cold_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 61.7951 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | ac | trim_rin_ohm = 28.5, code = 6, zt_dbohm = 66.37, bw_mhz = 190.8 | row bandwidth, met on the schematic: 190.81 MHz (at least 100) at ss_cold_passive_bcs<br>row transimpedance, met on the schematic: 66.3657 dBOhm (at least 66) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | psr | trim_rin_ohm = 28.5, code = 6, gain_db = -6.041, x_gain_db = -29.22 | row supply_rejection, missed on the schematic: -6.04088 dB (at most -20) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | noise | trim_rin_ohm = 28.5, code = 6, in_pa = 14.85 | row noise, met on the schematic: 14.8523 pA/rtHz (at most 20) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_tia | pm_deg = 117, unity_mhz = 99.6, dc_gain_db = 6.464 | row tia_phase_margin, met on the schematic: 117.04 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_driver | pm_deg = 92.88, unity_mhz = 837.1, dc_gain_db = 9.955 | row driver_phase_margin, met on the schematic: 92.8825 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | loop_local | boost_pm_deg = 116.4, boost_unity_mhz = 80.61, boost_dc_gain_db = 1.125, servo_pm_deg = 86.01, servo_unity_mhz = 2.981, servo_dc_gain_db = 29.94, pm_deg = 86.01 | row local_loop_phase_margin, met on the schematic: 86.007 deg (at least 55) at ss_cold_passive_bcs |
+| ss_cold_passive_bcs | startup | op_supply_ma = 4.063, settle_us = 4.825 | row startup, met on the schematic: 4.82474 us (at most 20) at ss_cold_passive_bcs |
 | ss_hot_passive_bcs | op | x_v = 0.3612, y_v = 0.0342, level_shift_v = 0.327, dark_ua = -8.323, sat_margin_v = 0.01594, sat_ccii_ls = 0.4373, sat_ccii_lss = 0.07727, sat_ccii_fx = 0.1053, sat_ccii_pt = 0.05047, sat_ccii_md = 0.27, sat_ccii_sx = 0.0943, sat_ccii_mz = 0.387, sat_ccii_czs = 0.143, sat_ccii_mzs = 0.09254, sat_ccii_pz = 0.01594, sat_ccii_mb = 0.3288, sat_ccii_mbs = 0.3104, sat_ccii_pb = 0.07519, sat_ccii_fb = 0.3286, sat_ccb_srp = 0.1386, sat_ccb_src = 0.04856, sat_ccb_srd = 0.1754, sat_ccb_vap = 0.3369, sat_ccb_mpf = 0.3765, sat_ccb_mpfs = 0.1029, sat_ccb_lsr = 0.4046, sat_ccb_lsrs = 0.1086, sat_ccb_fxr = 0.5965, sat_ccb_sxr = 0.07834, sat_ccb_ta = 0.04314, sat_ccb_pa = 0.2369, sat_ccb_pb = 0.2674, sat_ccb_la = 0.2131, sat_ccb_lb = 0.183, sat_ccb_mc = 0.2086, sat_ccb_md = 0.3784 | row x_level, met on the schematic: 0.361198 V (at least 0.24, at most 0.4) at ss_hot_passive_bcs<br>row saturation_margin, met on the schematic: 0.0159432 V (at least 0) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | input | trim_rin_ohm = 28.5, code = 6, rin_ohm = 37.2, pm_deg = 67.58, crossing_mhz = 192.9 | row input_resistance, met on the schematic: 37.2026 Ohm (at least 20, at most 40) at ss_hot_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 67.5755 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | ac | trim_rin_ohm = 28.5, code = 6, zt_dbohm = 66.07, bw_mhz = 175.1 | row bandwidth, met on the schematic: 175.129 MHz (at least 100) at ss_hot_passive_bcs<br>row transimpedance, met on the schematic: 66.0686 dBOhm (at least 66) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | psr | trim_rin_ohm = 28.5, code = 6, gain_db = -5.236, x_gain_db = -28.04 | row supply_rejection, missed on the schematic: -5.23625 dB (at most -20) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | noise | trim_rin_ohm = 28.5, code = 6, in_pa = 19.36 | row noise, met on the schematic: 19.358 pA/rtHz (at most 20) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_tia | pm_deg = 134.1, unity_mhz = 91.11, dc_gain_db = 4.068 | row tia_phase_margin, met on the schematic: 134.093 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_driver | pm_deg = 95.51, unity_mhz = 1039, dc_gain_db = 9.293 | row driver_phase_margin, met on the schematic: 95.5112 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | loop_local | boost_pm_deg = 143.1, boost_unity_mhz = 51.6, boost_dc_gain_db = 0.4081, servo_pm_deg = 87.6, servo_unity_mhz = 2.549, servo_dc_gain_db = 26.64, pm_deg = 87.6 | row local_loop_phase_margin, met on the schematic: 87.6017 deg (at least 55) at ss_hot_passive_bcs |
-| ss_hot_passive_bcs | startup | op_supply_ma = 7.679, settle_us = 5.72 | row startup, met on the schematic: 5.71957 us (at most 20) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | input | trim_rin_ohm = 28.5, code = 6, rin_ohm = 37.2, pm_deg = 67.72, crossing_mhz = 192.4 | row input_resistance, met on the schematic: 37.1999 Ohm (at least 20, at most 40) at ss_hot_passive_bcs<br>row rcomp_phase_margin, met on the schematic: 67.72 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | ac | trim_rin_ohm = 28.5, code = 6, zt_dbohm = 66.08, bw_mhz = 196.9 | row bandwidth, met on the schematic: 196.929 MHz (at least 100) at ss_hot_passive_bcs<br>row transimpedance, met on the schematic: 66.0788 dBOhm (at least 66) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | psr | trim_rin_ohm = 28.5, code = 6, gain_db = -4.646, x_gain_db = -28.03 | row supply_rejection, missed on the schematic: -4.64565 dB (at most -20) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | noise | trim_rin_ohm = 28.5, code = 6, in_pa = 19.35 | row noise, met on the schematic: 19.3481 pA/rtHz (at most 20) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_tia | pm_deg = 132.1, unity_mhz = 84.82, dc_gain_db = 4.068 | row tia_phase_margin, met on the schematic: 132.066 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_driver | pm_deg = 97.9, unity_mhz = 911.4, dc_gain_db = 9.293 | row driver_phase_margin, met on the schematic: 97.8998 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | loop_local | boost_pm_deg = 142.1, boost_unity_mhz = 52.94, boost_dc_gain_db = 0.408, servo_pm_deg = 87.6, servo_unity_mhz = 2.549, servo_dc_gain_db = 26.64, pm_deg = 87.6 | row local_loop_phase_margin, met on the schematic: 87.6017 deg (at least 55) at ss_hot_passive_bcs |
+| ss_hot_passive_bcs | startup | op_supply_ma = 7.679, settle_us = 5.715 | row startup, met on the schematic: 5.71513 us (at most 20) at ss_hot_passive_bcs |
 | ff_cold_passive_wcs | op | x_v = 0.2685, y_v = 0.02605, level_shift_v = 0.2424, dark_ua = 8.586, sat_margin_v = 0.06489, sat_ccii_ls = 0.4037, sat_ccii_lss = 0.5311, sat_ccii_fx = 0.1674, sat_ccii_pt = 0.4907, sat_ccii_md = 0.2774, sat_ccii_sx = 0.0687, sat_ccii_mz = 0.3485, sat_ccii_czs = 0.1783, sat_ccii_mzs = 0.06489, sat_ccii_pz = 0.4834, sat_ccii_mb = 0.3019, sat_ccii_mbs = 0.2864, sat_ccii_pb = 0.5312, sat_ccii_fb = 0.3085, sat_ccb_srp = 0.2166, sat_ccb_src = 0.513, sat_ccb_srd = 0.1842, sat_ccb_vap = 0.9053, sat_ccb_mpf = 0.3687, sat_ccb_mpfs = 0.5511, sat_ccb_lsr = 0.3787, sat_ccb_lsrs = 0.5554, sat_ccb_fxr = 0.9552, sat_ccb_sxr = 0.1194, sat_ccb_ta = 0.4615, sat_ccb_pa = 0.2959, sat_ccb_pb = 0.3276, sat_ccb_la = 0.2244, sat_ccb_lb = 0.193, sat_ccb_mc = 0.6382, sat_ccb_md = 0.364 | row x_level, met on the schematic: 0.268483 V (at least 0.24, at most 0.4) at ff_cold_passive_wcs<br>row saturation_margin, met on the schematic: 0.0648921 V (at least 0) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | input | trim_rin_ohm = 29, code = 6, rin_ohm = 22.75, pm_deg = 59.46, crossing_mhz = 180.1 | row input_resistance, met on the schematic: 22.7537 Ohm (at least 20, at most 40) at ff_cold_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 59.4635 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | ac | trim_rin_ohm = 29, code = 6, zt_dbohm = 68.98, bw_mhz = 173.7 | row bandwidth, met on the schematic: 173.71 MHz (at least 100) at ff_cold_passive_wcs<br>row transimpedance, met on the schematic: 68.9791 dBOhm (at least 66) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | psr | trim_rin_ohm = 29, code = 6, gain_db = -5.221, x_gain_db = -30.32 | row supply_rejection, missed on the schematic: -5.22131 dB (at most -20) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | noise | trim_rin_ohm = 29, code = 6, in_pa = 14 | row noise, met on the schematic: 14.0047 pA/rtHz (at most 20) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_tia | pm_deg = 117.7, unity_mhz = 105.7, dc_gain_db = 7.41 | row tia_phase_margin, met on the schematic: 117.682 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_driver | pm_deg = 91.11, unity_mhz = 846.6, dc_gain_db = 10.15 | row driver_phase_margin, met on the schematic: 91.1085 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | loop_local | boost_pm_deg = 113.9, boost_unity_mhz = 82.6, boost_dc_gain_db = 0.9517, servo_pm_deg = 87.28, servo_unity_mhz = 2.205, servo_dc_gain_db = 29.25, pm_deg = 87.28 | row local_loop_phase_margin, met on the schematic: 87.2832 deg (at least 55) at ff_cold_passive_wcs |
-| ff_cold_passive_wcs | startup | op_supply_ma = 4.485, settle_us = 7.606 | row startup, met on the schematic: 7.60595 us (at most 20) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | input | trim_rin_ohm = 29, code = 6, rin_ohm = 22.74, pm_deg = 59.97, crossing_mhz = 179.6 | row input_resistance, met on the schematic: 22.7439 Ohm (at least 20, at most 40) at ff_cold_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 59.971 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | ac | trim_rin_ohm = 29, code = 6, zt_dbohm = 69, bw_mhz = 193.4 | row bandwidth, met on the schematic: 193.351 MHz (at least 100) at ff_cold_passive_wcs<br>row transimpedance, met on the schematic: 69.0005 dBOhm (at least 66) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | psr | trim_rin_ohm = 29, code = 6, gain_db = -4.077, x_gain_db = -30.29 | row supply_rejection, missed on the schematic: -4.077 dB (at most -20) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | noise | trim_rin_ohm = 29, code = 6, in_pa = 13.99 | row noise, met on the schematic: 13.994 pA/rtHz (at most 20) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_tia | pm_deg = 113.7, unity_mhz = 95.7, dc_gain_db = 7.41 | row tia_phase_margin, met on the schematic: 113.747 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_driver | pm_deg = 93.36, unity_mhz = 772.4, dc_gain_db = 10.15 | row driver_phase_margin, met on the schematic: 93.358 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | loop_local | boost_pm_deg = 112.8, boost_unity_mhz = 82.79, boost_dc_gain_db = 0.9517, servo_pm_deg = 87.28, servo_unity_mhz = 2.205, servo_dc_gain_db = 29.25, pm_deg = 87.28 | row local_loop_phase_margin, met on the schematic: 87.2832 deg (at least 55) at ff_cold_passive_wcs |
+| ff_cold_passive_wcs | startup | op_supply_ma = 4.485, settle_us = 7.606 | row startup, met on the schematic: 7.60586 us (at most 20) at ff_cold_passive_wcs |
 | ff_hot_passive_wcs | op | x_v = 0.3572, y_v = 0.04665, level_shift_v = 0.3105, dark_ua = 16.9, sat_margin_v = 0.03826, sat_ccii_ls = 0.3311, sat_ccii_lss = 0.4002, sat_ccii_fx = 0.06365, sat_ccii_pt = 0.2573, sat_ccii_md = 0.1606, sat_ccii_sx = 0.04371, sat_ccii_mz = 0.2433, sat_ccii_czs = 0.04415, sat_ccii_mzs = 0.03826, sat_ccii_pz = 0.2819, sat_ccii_mb = 0.1612, sat_ccii_mbs = 0.1426, sat_ccii_pb = 0.3672, sat_ccii_fb = 0.1738, sat_ccb_srp = 0.19, sat_ccb_src = 0.3699, sat_ccb_srd = 0.07471, sat_ccb_vap = 0.5786, sat_ccb_mpf = 0.2902, sat_ccb_mpfs = 0.3623, sat_ccb_lsr = 0.2864, sat_ccb_lsrs = 0.4435, sat_ccb_fxr = 0.8272, sat_ccb_sxr = 0.08271, sat_ccb_ta = 0.3532, sat_ccb_pa = 0.2705, sat_ccb_pb = 0.3217, sat_ccb_la = 0.1346, sat_ccb_lb = 0.08396, sat_ccb_mc = 0.5213, sat_ccb_md = 0.2918 | row x_level, met on the schematic: 0.357161 V (at least 0.24, at most 0.4) at ff_hot_passive_wcs<br>row saturation_margin, met on the schematic: 0.0382608 V (at least 0) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | input | trim_rin_ohm = 29, code = 6, rin_ohm = 32.71, pm_deg = 65.48, crossing_mhz = 183.9 | row input_resistance, met on the schematic: 32.7067 Ohm (at least 20, at most 40) at ff_hot_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 65.4775 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | ac | trim_rin_ohm = 29, code = 6, zt_dbohm = 69.74, bw_mhz = 173 | row bandwidth, met on the schematic: 172.967 MHz (at least 100) at ff_hot_passive_wcs<br>row transimpedance, met on the schematic: 69.7423 dBOhm (at least 66) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | psr | trim_rin_ohm = 29, code = 6, gain_db = -4.448, x_gain_db = -30.87 | row supply_rejection, missed on the schematic: -4.44818 dB (at most -20) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | noise | trim_rin_ohm = 29, code = 6, in_pa = 17.99 | row noise, met on the schematic: 17.9872 pA/rtHz (at most 20) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_tia | pm_deg = 121.3, unity_mhz = 115.9, dc_gain_db = 7.02 | row tia_phase_margin, met on the schematic: 121.27 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_driver | pm_deg = 90.79, unity_mhz = 1070, dc_gain_db = 10.47 | row driver_phase_margin, met on the schematic: 90.788 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | loop_local | boost_pm_deg = 136.7, boost_unity_mhz = 57.4, boost_dc_gain_db = 0.4279, servo_pm_deg = 89.06, servo_unity_mhz = 1.835, servo_dc_gain_db = 25.73, pm_deg = 89.06 | row local_loop_phase_margin, met on the schematic: 89.056 deg (at least 55) at ff_hot_passive_wcs |
-| ff_hot_passive_wcs | startup | op_supply_ma = 7.965, settle_us = 9.106 | row startup, met on the schematic: 9.10604 us (at most 20) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | input | trim_rin_ohm = 29, code = 6, rin_ohm = 32.7, pm_deg = 65.82, crossing_mhz = 183.3 | row input_resistance, met on the schematic: 32.7012 Ohm (at least 20, at most 40) at ff_hot_passive_wcs<br>row rcomp_phase_margin, met on the schematic: 65.8245 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | ac | trim_rin_ohm = 29, code = 6, zt_dbohm = 69.76, bw_mhz = 199.6 | row bandwidth, met on the schematic: 199.582 MHz (at least 100) at ff_hot_passive_wcs<br>row transimpedance, met on the schematic: 69.7638 dBOhm (at least 66) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | psr | trim_rin_ohm = 29, code = 6, gain_db = -3.23, x_gain_db = -30.85 | row supply_rejection, missed on the schematic: -3.23 dB (at most -20) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | noise | trim_rin_ohm = 29, code = 6, in_pa = 17.98 | row noise, met on the schematic: 17.9762 pA/rtHz (at most 20) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_tia | pm_deg = 117.4, unity_mhz = 104.4, dc_gain_db = 7.02 | row tia_phase_margin, met on the schematic: 117.354 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_driver | pm_deg = 93.89, unity_mhz = 947.8, dc_gain_db = 10.47 | row driver_phase_margin, met on the schematic: 93.8938 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | loop_local | boost_pm_deg = 134.9, boost_unity_mhz = 59.2, boost_dc_gain_db = 0.4279, servo_pm_deg = 89.06, servo_unity_mhz = 1.835, servo_dc_gain_db = 25.73, pm_deg = 89.06 | row local_loop_phase_margin, met on the schematic: 89.056 deg (at least 55) at ff_hot_passive_wcs |
+| ff_hot_passive_wcs | startup | op_supply_ma = 7.965, settle_us = 9.095 | row startup, met on the schematic: 9.09497 us (at most 20) at ff_hot_passive_wcs |
 | sf_cold_low | op | x_v = 0.2593, y_v = 0.01961, level_shift_v = 0.2397, dark_ua = -1.121, sat_margin_v = 0.08639, sat_ccii_ls = 0.4391, sat_ccii_lss = 0.1987, sat_ccii_fx = 0.2125, sat_ccii_pt = 0.2665, sat_ccii_md = 0.353, sat_ccii_sx = 0.08911, sat_ccii_mz = 0.4428, sat_ccii_czs = 0.2574, sat_ccii_mzs = 0.08639, sat_ccii_pz = 0.2249, sat_ccii_mb = 0.3484, sat_ccii_mbs = 0.3334, sat_ccii_pb = 0.3209, sat_ccii_fb = 0.3426, sat_ccb_srp = 0.2008, sat_ccb_src = 0.2199, sat_ccb_srd = 0.2531, sat_ccb_vap = 0.6815, sat_ccb_mpf = 0.3811, sat_ccb_mpfs = 0.3457, sat_ccb_lsr = 0.4203, sat_ccb_lsrs = 0.2165, sat_ccb_fxr = 0.7338, sat_ccb_sxr = 0.1091, sat_ccb_ta = 0.2408, sat_ccb_pa = 0.1691, sat_ccb_pb = 0.2399, sat_ccb_la = 0.3307, sat_ccb_lb = 0.2607, sat_ccb_mc = 0.3008, sat_ccb_md = 0.4059 | row x_level, met on the schematic: 0.259307 V (at least 0.24, at most 0.4) at sf_cold_low<br>row saturation_margin, met on the schematic: 0.0863855 V (at least 0) at sf_cold_low |
-| sf_cold_low | input | trim_rin_ohm = 27.5, code = 7, rin_ohm = 29.73, pm_deg = 61.27, crossing_mhz = 174 | row input_resistance, met on the schematic: 29.7272 Ohm (at least 20, at most 40) at sf_cold_low<br>row rcomp_phase_margin, met on the schematic: 61.267 deg (at least 55) at sf_cold_low |
-| sf_cold_low | ac | trim_rin_ohm = 27.5, code = 7, zt_dbohm = 67.38, bw_mhz = 166.3 | row bandwidth, met on the schematic: 166.333 MHz (at least 100) at sf_cold_low<br>row transimpedance, met on the schematic: 67.3835 dBOhm (at least 66) at sf_cold_low |
-| sf_cold_low | psr | trim_rin_ohm = 27.5, code = 7, gain_db = -6.804, x_gain_db = -30.46 | row supply_rejection, missed on the schematic: -6.80411 dB (at most -20) at sf_cold_low |
-| sf_cold_low | noise | trim_rin_ohm = 27.5, code = 7, in_pa = 14.25 | row noise, met on the schematic: 14.2511 pA/rtHz (at most 20) at sf_cold_low |
-| sf_cold_low | loop_tia | pm_deg = 120.4, unity_mhz = 100.1, dc_gain_db = 6.541 | row tia_phase_margin, met on the schematic: 120.381 deg (at least 55) at sf_cold_low |
-| sf_cold_low | loop_driver | pm_deg = 91.74, unity_mhz = 842.7, dc_gain_db = 9.89 | row driver_phase_margin, met on the schematic: 91.7357 deg (at least 55) at sf_cold_low |
-| sf_cold_low | loop_local | boost_pm_deg = 120.1, boost_unity_mhz = 73.13, boost_dc_gain_db = 1.032, servo_pm_deg = 88.5, servo_unity_mhz = 2.263, servo_dc_gain_db = 28.18, pm_deg = 88.5 | row local_loop_phase_margin, met on the schematic: 88.4964 deg (at least 55) at sf_cold_low |
-| sf_cold_low | startup | op_supply_ma = 4.496, settle_us = 5.856 | row startup, met on the schematic: 5.85647 us (at most 20) at sf_cold_low |
+| sf_cold_low | input | trim_rin_ohm = 27.5, code = 7, rin_ohm = 29.72, pm_deg = 61.6, crossing_mhz = 173.4 | row input_resistance, met on the schematic: 29.7185 Ohm (at least 20, at most 40) at sf_cold_low<br>row rcomp_phase_margin, met on the schematic: 61.6035 deg (at least 55) at sf_cold_low |
+| sf_cold_low | ac | trim_rin_ohm = 27.5, code = 7, zt_dbohm = 67.4, bw_mhz = 183.2 | row bandwidth, met on the schematic: 183.186 MHz (at least 100) at sf_cold_low<br>row transimpedance, met on the schematic: 67.3988 dBOhm (at least 66) at sf_cold_low |
+| sf_cold_low | psr | trim_rin_ohm = 27.5, code = 7, gain_db = -5.951, x_gain_db = -30.44 | row supply_rejection, missed on the schematic: -5.95098 dB (at most -20) at sf_cold_low |
+| sf_cold_low | noise | trim_rin_ohm = 27.5, code = 7, in_pa = 14.24 | row noise, met on the schematic: 14.2407 pA/rtHz (at most 20) at sf_cold_low |
+| sf_cold_low | loop_tia | pm_deg = 116.9, unity_mhz = 92.06, dc_gain_db = 6.541 | row tia_phase_margin, met on the schematic: 116.859 deg (at least 55) at sf_cold_low |
+| sf_cold_low | loop_driver | pm_deg = 93.37, unity_mhz = 774.6, dc_gain_db = 9.89 | row driver_phase_margin, met on the schematic: 93.369 deg (at least 55) at sf_cold_low |
+| sf_cold_low | loop_local | boost_pm_deg = 118.8, boost_unity_mhz = 73.95, boost_dc_gain_db = 1.032, servo_pm_deg = 88.5, servo_unity_mhz = 2.263, servo_dc_gain_db = 28.18, pm_deg = 88.5 | row local_loop_phase_margin, met on the schematic: 88.4964 deg (at least 55) at sf_cold_low |
+| sf_cold_low | startup | op_supply_ma = 4.496, settle_us = 5.873 | row startup, met on the schematic: 5.8726 us (at most 20) at sf_cold_low |
 | sf_hot_low | op | x_v = 0.3507, y_v = 0.03839, level_shift_v = 0.3123, dark_ua = -0.8719, sat_margin_v = 0.0326, sat_ccii_ls = 0.3686, sat_ccii_lss = 0.0588, sat_ccii_fx = 0.09757, sat_ccii_pt = 0.05303, sat_ccii_md = 0.2376, sat_ccii_sx = 0.07307, sat_ccii_mz = 0.3453, sat_ccii_czs = 0.1214, sat_ccii_mzs = 0.07049, sat_ccii_pz = 0.0326, sat_ccii_mb = 0.218, sat_ccii_mbs = 0.1997, sat_ccii_pb = 0.1633, sat_ccii_fb = 0.2133, sat_ccb_srp = 0.1759, sat_ccb_src = 0.06255, sat_ccb_srd = 0.1462, sat_ccb_vap = 0.352, sat_ccb_mpf = 0.3019, sat_ccb_mpfs = 0.1667, sat_ccb_lsr = 0.332, sat_ccb_lsrs = 0.09351, sat_ccb_fxr = 0.605, sat_ccb_sxr = 0.07084, sat_ccb_ta = 0.1286, sat_ccb_pa = 0.1289, sat_ccb_pb = 0.229, sat_ccb_la = 0.2528, sat_ccb_lb = 0.1538, sat_ccb_mc = 0.1664, sat_ccb_md = 0.3379 | row x_level, met on the schematic: 0.350726 V (at least 0.24, at most 0.4) at sf_hot_low<br>row saturation_margin, met on the schematic: 0.0325964 V (at least 0) at sf_hot_low |
-| sf_hot_low | input | trim_rin_ohm = 27.5, code = 7, rin_ohm = 37.39, pm_deg = 67.13, crossing_mhz = 183.6 | row input_resistance, met on the schematic: 37.3888 Ohm (at least 20, at most 40) at sf_hot_low<br>row rcomp_phase_margin, met on the schematic: 67.1272 deg (at least 55) at sf_hot_low |
-| sf_hot_low | ac | trim_rin_ohm = 27.5, code = 7, zt_dbohm = 67.66, bw_mhz = 169.1 | row bandwidth, met on the schematic: 169.089 MHz (at least 100) at sf_hot_low<br>row transimpedance, met on the schematic: 67.6605 dBOhm (at least 66) at sf_hot_low |
-| sf_hot_low | psr | trim_rin_ohm = 27.5, code = 7, gain_db = -3.924, x_gain_db = -28.35 | row supply_rejection, missed on the schematic: -3.92432 dB (at most -20) at sf_hot_low |
-| sf_hot_low | noise | trim_rin_ohm = 27.5, code = 7, in_pa = 18.55 | row noise, met on the schematic: 18.545 pA/rtHz (at most 20) at sf_hot_low |
-| sf_hot_low | loop_tia | pm_deg = 128.2, unity_mhz = 100.3, dc_gain_db = 5.119 | row tia_phase_margin, met on the schematic: 128.227 deg (at least 55) at sf_hot_low |
-| sf_hot_low | loop_driver | pm_deg = 93.39, unity_mhz = 1028, dc_gain_db = 9.709 | row driver_phase_margin, met on the schematic: 93.3906 deg (at least 55) at sf_hot_low |
-| sf_hot_low | loop_local | boost_pm_deg = 147.9, boost_unity_mhz = 42.9, boost_dc_gain_db = 0.2927, servo_pm_deg = 89.99, servo_unity_mhz = 1.928, servo_dc_gain_db = 24.73, pm_deg = 89.99 | row local_loop_phase_margin, met on the schematic: 89.9922 deg (at least 55) at sf_hot_low |
-| sf_hot_low | startup | op_supply_ma = 8.029, settle_us = 7.22 | row startup, met on the schematic: 7.21985 us (at most 20) at sf_hot_low |
+| sf_hot_low | input | trim_rin_ohm = 27.5, code = 7, rin_ohm = 37.38, pm_deg = 67.34, crossing_mhz = 183 | row input_resistance, met on the schematic: 37.3849 Ohm (at least 20, at most 40) at sf_hot_low<br>row rcomp_phase_margin, met on the schematic: 67.3438 deg (at least 55) at sf_hot_low |
+| sf_hot_low | ac | trim_rin_ohm = 27.5, code = 7, zt_dbohm = 67.68, bw_mhz = 192.4 | row bandwidth, met on the schematic: 192.376 MHz (at least 100) at sf_hot_low<br>row transimpedance, met on the schematic: 67.6754 dBOhm (at least 66) at sf_hot_low |
+| sf_hot_low | psr | trim_rin_ohm = 27.5, code = 7, gain_db = -3.056, x_gain_db = -28.33 | row supply_rejection, missed on the schematic: -3.05596 dB (at most -20) at sf_hot_low |
+| sf_hot_low | noise | trim_rin_ohm = 27.5, code = 7, in_pa = 18.53 | row noise, met on the schematic: 18.5339 pA/rtHz (at most 20) at sf_hot_low |
+| sf_hot_low | loop_tia | pm_deg = 125.5, unity_mhz = 91.78, dc_gain_db = 5.119 | row tia_phase_margin, met on the schematic: 125.523 deg (at least 55) at sf_hot_low |
+| sf_hot_low | loop_driver | pm_deg = 95.92, unity_mhz = 909.7, dc_gain_db = 9.709 | row driver_phase_margin, met on the schematic: 95.9241 deg (at least 55) at sf_hot_low |
+| sf_hot_low | loop_local | boost_pm_deg = 146.6, boost_unity_mhz = 44.52, boost_dc_gain_db = 0.2927, servo_pm_deg = 89.99, servo_unity_mhz = 1.928, servo_dc_gain_db = 24.73, pm_deg = 89.99 | row local_loop_phase_margin, met on the schematic: 89.9922 deg (at least 55) at sf_hot_low |
+| sf_hot_low | startup | op_supply_ma = 8.029, settle_us = 7.214 | row startup, met on the schematic: 7.2137 us (at most 20) at sf_hot_low |
 | fs_cold_low | op | x_v = 0.257, y_v = 0.01884, level_shift_v = 0.2382, dark_ua = -2.704, sat_margin_v = 0.0762, sat_ccii_ls = 0.4531, sat_ccii_lss = 0.3419, sat_ccii_fx = 0.1656, sat_ccii_pt = 0.3077, sat_ccii_md = 0.2974, sat_ccii_sx = 0.07842, sat_ccii_mz = 0.3899, sat_ccii_czs = 0.211, sat_ccii_mzs = 0.0762, sat_ccii_pz = 0.2648, sat_ccii_mb = 0.3984, sat_ccii_mbs = 0.3836, sat_ccii_pb = 0.2562, sat_ccii_fb = 0.4106, sat_ccb_srp = 0.187, sat_ccb_src = 0.2706, sat_ccb_srd = 0.2087, sat_ccb_vap = 0.6665, sat_ccb_mpf = 0.4312, sat_ccb_mpfs = 0.2886, sat_ccb_lsr = 0.435, sat_ccb_lsrs = 0.3596, sat_ccb_fxr = 0.7315, sat_ccb_sxr = 0.1035, sat_ccb_ta = 0.1993, sat_ccb_pa = 0.3389, sat_ccb_pb = 0.3205, sat_ccb_la = 0.199, sat_ccb_lb = 0.2172, sat_ccb_mc = 0.4335, sat_ccb_md = 0.4003 | row x_level, met on the schematic: 0.257049 V (at least 0.24, at most 0.4) at fs_cold_low<br>row saturation_margin, met on the schematic: 0.0761963 V (at least 0) at fs_cold_low |
-| fs_cold_low | input | trim_rin_ohm = 27, code = 7, rin_ohm = 28.78, pm_deg = 58.83, crossing_mhz = 167.1 | row input_resistance, met on the schematic: 28.7796 Ohm (at least 20, at most 40) at fs_cold_low<br>row rcomp_phase_margin, met on the schematic: 58.8338 deg (at least 55) at fs_cold_low |
-| fs_cold_low | ac | trim_rin_ohm = 27, code = 7, zt_dbohm = 67.6, bw_mhz = 166.2 | row bandwidth, met on the schematic: 166.247 MHz (at least 100) at fs_cold_low<br>row transimpedance, met on the schematic: 67.598 dBOhm (at least 66) at fs_cold_low |
-| fs_cold_low | psr | trim_rin_ohm = 27, code = 7, gain_db = -3.327, x_gain_db = -26.6 | row supply_rejection, missed on the schematic: -3.32664 dB (at most -20) at fs_cold_low |
-| fs_cold_low | noise | trim_rin_ohm = 27, code = 7, in_pa = 14.76 | row noise, met on the schematic: 14.7611 pA/rtHz (at most 20) at fs_cold_low |
-| fs_cold_low | loop_tia | pm_deg = 120.5, unity_mhz = 101.4, dc_gain_db = 6.598 | row tia_phase_margin, met on the schematic: 120.502 deg (at least 55) at fs_cold_low |
-| fs_cold_low | loop_driver | pm_deg = 91.34, unity_mhz = 880, dc_gain_db = 9.977 | row driver_phase_margin, met on the schematic: 91.3373 deg (at least 55) at fs_cold_low |
-| fs_cold_low | loop_local | boost_pm_deg = 116.2, boost_unity_mhz = 75.56, boost_dc_gain_db = 1.005, servo_pm_deg = 83.48, servo_unity_mhz = 2.708, servo_dc_gain_db = 30.52, pm_deg = 83.48 | row local_loop_phase_margin, met on the schematic: 83.4787 deg (at least 55) at fs_cold_low |
-| fs_cold_low | startup | op_supply_ma = 3.594, settle_us = 6.15 | row startup, met on the schematic: 6.15004 us (at most 20) at fs_cold_low |
+| fs_cold_low | input | trim_rin_ohm = 27, code = 7, rin_ohm = 28.77, pm_deg = 59.13, crossing_mhz = 166.5 | row input_resistance, met on the schematic: 28.7709 Ohm (at least 20, at most 40) at fs_cold_low<br>row rcomp_phase_margin, met on the schematic: 59.129 deg (at least 55) at fs_cold_low |
+| fs_cold_low | ac | trim_rin_ohm = 27, code = 7, zt_dbohm = 67.61, bw_mhz = 182.3 | row bandwidth, met on the schematic: 182.304 MHz (at least 100) at fs_cold_low<br>row transimpedance, met on the schematic: 67.6133 dBOhm (at least 66) at fs_cold_low |
+| fs_cold_low | psr | trim_rin_ohm = 27, code = 7, gain_db = -2.429, x_gain_db = -26.58 | row supply_rejection, missed on the schematic: -2.42926 dB (at most -20) at fs_cold_low |
+| fs_cold_low | noise | trim_rin_ohm = 27, code = 7, in_pa = 14.75 | row noise, met on the schematic: 14.7517 pA/rtHz (at most 20) at fs_cold_low |
+| fs_cold_low | loop_tia | pm_deg = 116.8, unity_mhz = 93.41, dc_gain_db = 6.598 | row tia_phase_margin, met on the schematic: 116.791 deg (at least 55) at fs_cold_low |
+| fs_cold_low | loop_driver | pm_deg = 93.06, unity_mhz = 806.4, dc_gain_db = 9.977 | row driver_phase_margin, met on the schematic: 93.0589 deg (at least 55) at fs_cold_low |
+| fs_cold_low | loop_local | boost_pm_deg = 115.1, boost_unity_mhz = 76.15, boost_dc_gain_db = 1.005, servo_pm_deg = 83.48, servo_unity_mhz = 2.708, servo_dc_gain_db = 30.52, pm_deg = 83.48 | row local_loop_phase_margin, met on the schematic: 83.4787 deg (at least 55) at fs_cold_low |
+| fs_cold_low | startup | op_supply_ma = 3.594, settle_us = 6.147 | row startup, met on the schematic: 6.14678 us (at most 20) at fs_cold_low |
 | fs_hot_low | op | x_v = 0.3464, y_v = 0.03624, level_shift_v = 0.3101, dark_ua = -2.423, sat_margin_v = 0.04748, sat_ccii_ls = 0.3816, sat_ccii_lss = 0.2211, sat_ccii_fx = 0.04748, sat_ccii_pt = 0.1011, sat_ccii_md = 0.1797, sat_ccii_sx = 0.06092, sat_ccii_mz = 0.2886, sat_ccii_czs = 0.07175, sat_ccii_mzs = 0.05885, sat_ccii_pz = 0.07955, sat_ccii_mb = 0.2706, sat_ccii_mbs = 0.2525, sat_ccii_pb = 0.09819, sat_ccii_fb = 0.2862, sat_ccb_srp = 0.1538, sat_ccb_src = 0.1223, sat_ccb_srd = 0.1005, sat_ccb_vap = 0.3395, sat_ccb_mpf = 0.353, sat_ccb_mpfs = 0.1113, sat_ccb_lsr = 0.3468, sat_ccb_lsrs = 0.255, sat_ccb_fxr = 0.6027, sat_ccb_sxr = 0.06623, sat_ccb_ta = 0.08636, sat_ccb_pa = 0.3337, sat_ccb_pb = 0.3092, sat_ccb_la = 0.0856, sat_ccb_lb = 0.1099, sat_ccb_mc = 0.3454, sat_ccb_md = 0.3211 | row x_level, met on the schematic: 0.346354 V (at least 0.24, at most 0.4) at fs_hot_low<br>row saturation_margin, met on the schematic: 0.0474816 V (at least 0) at fs_hot_low |
-| fs_hot_low | input | trim_rin_ohm = 27, code = 7, rin_ohm = 37.3, pm_deg = 65.33, crossing_mhz = 177.1 | row input_resistance, met on the schematic: 37.301 Ohm (at least 20, at most 40) at fs_hot_low<br>row rcomp_phase_margin, met on the schematic: 65.3327 deg (at least 55) at fs_hot_low |
-| fs_hot_low | ac | trim_rin_ohm = 27, code = 7, zt_dbohm = 68.04, bw_mhz = 168.8 | row bandwidth, met on the schematic: 168.796 MHz (at least 100) at fs_hot_low<br>row transimpedance, met on the schematic: 68.0435 dBOhm (at least 66) at fs_hot_low |
-| fs_hot_low | psr | trim_rin_ohm = 27, code = 7, gain_db = -3.536, x_gain_db = -27.93 | row supply_rejection, missed on the schematic: -3.53588 dB (at most -20) at fs_hot_low |
-| fs_hot_low | noise | trim_rin_ohm = 27, code = 7, in_pa = 18.83 | row noise, met on the schematic: 18.8277 pA/rtHz (at most 20) at fs_hot_low |
-| fs_hot_low | loop_tia | pm_deg = 125.8, unity_mhz = 106.6, dc_gain_db = 5.725 | row tia_phase_margin, met on the schematic: 125.846 deg (at least 55) at fs_hot_low |
-| fs_hot_low | loop_driver | pm_deg = 92.68, unity_mhz = 1070, dc_gain_db = 9.775 | row driver_phase_margin, met on the schematic: 92.6844 deg (at least 55) at fs_hot_low |
-| fs_hot_low | loop_local | boost_pm_deg = 141.9, boost_unity_mhz = 49.36, boost_dc_gain_db = 0.3851, servo_pm_deg = 86.36, servo_unity_mhz = 2.26, servo_dc_gain_db = 26.62, pm_deg = 86.36 | row local_loop_phase_margin, met on the schematic: 86.3577 deg (at least 55) at fs_hot_low |
-| fs_hot_low | startup | op_supply_ma = 6.911, settle_us = 7.443 | row startup, met on the schematic: 7.44269 us (at most 20) at fs_hot_low |
+| fs_hot_low | input | trim_rin_ohm = 27, code = 7, rin_ohm = 37.3, pm_deg = 65.53, crossing_mhz = 176.6 | row input_resistance, met on the schematic: 37.2967 Ohm (at least 20, at most 40) at fs_hot_low<br>row rcomp_phase_margin, met on the schematic: 65.5343 deg (at least 55) at fs_hot_low |
+| fs_hot_low | ac | trim_rin_ohm = 27, code = 7, zt_dbohm = 68.06, bw_mhz = 191.2 | row bandwidth, met on the schematic: 191.21 MHz (at least 100) at fs_hot_low<br>row transimpedance, met on the schematic: 68.0586 dBOhm (at least 66) at fs_hot_low |
+| fs_hot_low | psr | trim_rin_ohm = 27, code = 7, gain_db = -2.629, x_gain_db = -27.92 | row supply_rejection, missed on the schematic: -2.62939 dB (at most -20) at fs_hot_low |
+| fs_hot_low | noise | trim_rin_ohm = 27, code = 7, in_pa = 18.82 | row noise, met on the schematic: 18.8177 pA/rtHz (at most 20) at fs_hot_low |
+| fs_hot_low | loop_tia | pm_deg = 122.7, unity_mhz = 97.79, dc_gain_db = 5.725 | row tia_phase_margin, met on the schematic: 122.699 deg (at least 55) at fs_hot_low |
+| fs_hot_low | loop_driver | pm_deg = 95.36, unity_mhz = 947, dc_gain_db = 9.775 | row driver_phase_margin, met on the schematic: 95.3605 deg (at least 55) at fs_hot_low |
+| fs_hot_low | loop_local | boost_pm_deg = 140.6, boost_unity_mhz = 50.87, boost_dc_gain_db = 0.3851, servo_pm_deg = 86.36, servo_unity_mhz = 2.26, servo_dc_gain_db = 26.62, pm_deg = 86.36 | row local_loop_phase_margin, met on the schematic: 86.3577 deg (at least 55) at fs_hot_low |
+| fs_hot_low | startup | op_supply_ma = 6.911, settle_us = 7.459 | row startup, met on the schematic: 7.45863 us (at most 20) at fs_hot_low |

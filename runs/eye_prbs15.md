@@ -11,10 +11,10 @@ on the model and on the transistors at the same code.
 
 | corner | code | PRBS-15 bits | errors | eye opening % | PRBS-7 on the model % | PRBS-7 on the transistors % |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 7 | 32767 | 0 | 93.8 | 93.7 (0 errors) | 93.1 (0 errors) |
-| ss_cold | 9 | 32767 | 0 | 90.9 | 90.9 (0 errors) | 88.8 (0 errors) |
-| ss_hot | 9 | 32767 | 0 | 93.0 | 93.0 (0 errors) | 91.0 (0 errors) |
-| ff_cold | 4 | 32767 | 0 | 93.4 | 93.4 (0 errors) | 95.7 (0 errors) |
-| ff_hot | 4 | 32767 | 0 | 94.7 | 94.7 (0 errors) | 96.1 (0 errors) |
+| tt | 7 | 32767 | 0 | 92.3 | 92.3 (0 errors) | 92.5 (0 errors) |
+| ss_cold | 9 | 32767 | 0 | 89.8 | 90.2 (0 errors) | 85.6 (0 errors) |
+| ss_hot | 9 | 32767 | 0 | 91.9 | 91.9 (0 errors) | 89.2 (0 errors) |
+| ff_cold | 4 | 32767 | 0 | 91.8 | 91.8 (0 errors) | 95.7 (0 errors) |
+| ff_hot | 4 | 32767 | 0 | 92.6 | 92.6 (0 errors) | 96.2 (0 errors) |
 
-The narrowest eye is 90.9% at ss_cold.
+The narrowest eye is 89.8% at ss_cold.

@@ -7,7 +7,7 @@ The verdicts are signoff sim's own lines, quoted as it printed them.
 
 ## tt
 
-200 samples measured, 0 failed to run. Re(Zin) 27.3 to 29.5 Ohm (mean 28.4, sigma 0.54); input-loop margin at least 59.7 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 27.3 to 29.5 Ohm (mean 28.4, sigma 0.54); input-loop margin at least 60.0 deg; 0 samples at code 0 or 15.
 
 Codes: 5: 11, 6: 48, 7: 73, 8: 55, 9: 12, 10: 1.
 
@@ -17,20 +17,20 @@ The three lowest and three highest samples:
 | --- | --- | --- |
 | 12 | 8 | 27.3 |
 | 84 | 8 | 27.3 |
-| 161 | 8 | 27.4 |
+| 161 | 8 | 27.3 |
 | 174 | 7 | 29.3 |
 | 38 | 6 | 29.4 |
 | 52 | 7 | 29.5 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 28.232 Ohm (at least 20, at most 40) at tt
-    row input_resistance_mismatch, met on the schematic: 27.2745 Ohm (at least 20, at most 40) at tt sample 12; 200 values from 27.274 to 29.464
-    row rcomp_phase_margin, met on the schematic: 61.7913 deg (at least 55) at tt
+    row input_resistance, met on the schematic: 28.2259 Ohm (at least 20, at most 40) at tt
+    row input_resistance_mismatch, met on the schematic: 27.2682 Ohm (at least 20, at most 40) at tt sample 12; 200 values from 27.268 to 29.457
+    row rcomp_phase_margin, met on the schematic: 62.1182 deg (at least 55) at tt
 
 ## ss_cold
 
-200 samples measured, 0 failed to run. Re(Zin) 28.6 to 34.9 Ohm (mean 31.6, sigma 1.34); input-loop margin at least 56.6 deg; 0 samples at code 0 or 15.
+200 samples measured, 0 failed to run. Re(Zin) 28.6 to 34.9 Ohm (mean 31.6, sigma 1.33); input-loop margin at least 56.9 deg; 0 samples at code 0 or 15.
 
 Codes: 7: 22, 8: 49, 9: 77, 10: 40, 11: 11, 12: 1.
 
@@ -40,14 +40,14 @@ The three lowest and three highest samples:
 | --- | --- | --- |
 | 33 | 7 | 28.6 |
 | 58 | 8 | 28.8 |
-| 98 | 7 | 29.0 |
+| 98 | 7 | 28.9 |
 | 20 | 10 | 34.7 |
 | 160 | 11 | 34.8 |
 | 186 | 11 | 34.9 |
 
 signoff sim:
 
-    row input_resistance, met on the schematic: 30.8025 Ohm (at least 20, at most 40) at ss_cold
-    row input_resistance_mismatch, met on the schematic: 34.9026 Ohm (at least 20, at most 40) at ss_cold sample 186; 200 values from 28.643 to 34.903
-    row rcomp_phase_margin, met on the schematic: 57.8241 deg (at least 55) at ss_cold
+    row input_resistance, met on the schematic: 30.7885 Ohm (at least 20, at most 40) at ss_cold
+    row input_resistance_mismatch, met on the schematic: 34.8868 Ohm (at least 20, at most 40) at ss_cold sample 186; 200 values from 28.631 to 34.887
+    row rcomp_phase_margin, met on the schematic: 58.1878 deg (at least 55) at ss_cold
 

@@ -14,21 +14,21 @@ Trimmed code 7.
 
 | supply on | 1 MHz | 10 MHz | 100 MHz |
 | --- | --- | --- | --- |
-| bias | -32.4 | -28.6 | -50.1 |
-| ccbias | -5.8 | 2.5 | 20.4 |
-| ccii | -5.6 | 3.0 | 20.6 |
-| rcomp | -77.1 | -72.0 | -64.8 |
-| tia | -35.3 | -31.4 | -24.2 |
-| driver | -32.6 | -29.1 | -26.9 |
-| all | -27.9 | -25.3 | -4.8 |
+| bias | -32.4 | -28.5 | -48.1 |
+| ccbias | -5.8 | 2.5 | 21.4 |
+| ccii | -5.6 | 3.0 | 21.6 |
+| rcomp | -77.1 | -72.0 | -63.8 |
+| tia | -35.3 | -31.3 | -23.3 |
+| driver | -32.6 | -29.0 | -26.4 |
+| all | -27.9 | -25.4 | -3.8 |
 
 The run with every block rippled, split at X:
 
 | | 1 MHz | 10 MHz | 100 MHz |
 | --- | --- | --- | --- |
 | supply to X | -37.1 | -37.5 | -29.3 |
-| X path at the output | -52.5 | -33.2 | -5.3 |
-| the rest at the output | -27.9 | -26.6 | -10.4 |
+| X path at the output | -52.5 | -33.2 | -4.3 |
+| the rest at the output | -27.8 | -26.7 | -9.4 |
 
 ## ss_hot
 
@@ -36,19 +36,19 @@ Trimmed code 9.
 
 | supply on | 1 MHz | 10 MHz | 100 MHz |
 | --- | --- | --- | --- |
-| bias | -35.4 | -34.2 | -52.1 |
-| ccbias | -5.3 | 2.6 | 19.9 |
-| ccii | -4.4 | 3.3 | 20.3 |
-| rcomp | -76.9 | -74.1 | -63.3 |
-| tia | -26.8 | -25.4 | -20.2 |
-| driver | -25.9 | -24.8 | -24.2 |
-| all | -20.9 | -20.4 | -2.9 |
+| bias | -35.4 | -33.8 | -49.9 |
+| ccbias | -5.3 | 2.6 | 21.1 |
+| ccii | -4.4 | 3.3 | 21.4 |
+| rcomp | -76.9 | -74.0 | -62.1 |
+| tia | -26.8 | -25.4 | -19.0 |
+| driver | -25.9 | -24.8 | -23.7 |
+| all | -20.9 | -20.4 | -1.8 |
 
 The run with every block rippled, split at X:
 
 | | 1 MHz | 10 MHz | 100 MHz |
 | --- | --- | --- | --- |
 | supply to X | -34.0 | -34.5 | -27.6 |
-| X path at the output | -48.9 | -29.7 | -3.7 |
-| the rest at the output | -20.9 | -21.3 | -6.6 |
+| X path at the output | -48.9 | -29.7 | -2.5 |
+| the rest at the output | -20.9 | -21.3 | -5.4 |
 
