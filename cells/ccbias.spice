@@ -5,7 +5,7 @@
 .subckt ccbias g gf pff plsd pls plsf nsink pcas pcore vdd vss
 
 * sink line
-* A core copy into a degenerated diode at the sinks' density, so every sink below carries
+* A core copy into a degenerated diode at the replica sink's density, so that sink carries
 * a fixed multiple of the core current with the same rppd drop.
 xsrp sr1 pcore vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xsrc ns pcas sr1 vdd sg13_lv_pmos w=20u l=0.5u ng=4
@@ -45,9 +45,9 @@ xrg g gf vss rppd w=0.5u l=100u b=0
 xcg gf vss cap_cmim w=26u l=26u
 
 * replica of the level shifter and follower
-* Level shifter and follower at 1/20, each with the main device's finger width: at
-* l = 0.13u a 3.3u and a 22u finger differ by 80 mV of Vsg. The replica's Y is vss,
-* since the main Y sits only the spare units' drop above it.
+* Level shifter and follower at 1/20, each with the main device's finger width, since
+* at these short lengths Vgs depends on the finger width. The replica's Y is vss, since
+* the main Y sits only the spare units' drop above it.
 xlsr vss vss gr gr sg13_lv_pmos w=5u l=0.16u ng=1
 xrlsr vdd slsr vss rppd w=1u l=4u b=0
 xlsrs gr pls slsr vdd sg13_lv_pmos w=40u l=0.5u ng=2

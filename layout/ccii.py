@@ -444,8 +444,12 @@ def single_device(name, kind_, row, low, gate_tracks, low_tracks, high_tracks, t
         if tie:
             tie()
         # The part steps right until its gate drop misses the wires coming up from the row below.
-        while not clear("Metal1", snap(row.cursor + OVERHANG) - 0.9, row.y, gate_tracks.y[gate], WIRE, gate):
+        for _ in range(4000):
+            if clear("Metal1", snap(row.cursor + OVERHANG) - 0.9, row.y, gate_tracks.y[gate], WIRE, gate):
+                break
             row.cursor += 0.05
+        else:
+            raise RuntimeError(f"no room for {name}'s gate drop in its row")
         device = row.mos(kind_, width, length, count)
         devices.append(device)
         drop(*device.gate, gate, gate_tracks)

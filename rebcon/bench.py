@@ -5,6 +5,7 @@ REBCON_CODE=N skips the trim and runs code N (the 16-code sweep of `make codes`)
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -181,13 +182,28 @@ def split_supplies(text, rippled):
     return "\n".join(lines)
 
 
-# photodiode model as the bench places it: 10 Ohm and 1 nH in series with 10 pF
-BOND_OHM, BOND_H, JUNCTION_F = 10.0, 1e-9, 10e-12
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-def photodiode_admittance(freq):
+def spice_number(text):
+    match = re.match(r"^([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def photodiode_admittance(freq, model=ROOT / "benches" / "photodiode.spice"):
+    """Series admittance of the photodiode model (bond wire and junction), read from the
+    decks' own model file, so that the split follows the model they use."""
+    elements = {}
+    for line in Path(model).read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() in ("cj", "rbond", "lbond"):
+            elements[words[0].lower()] = spice_number(words[3])
+    if len(elements) != 3:
+        raise SimulationError(f"{model} does not hold cj, rbond and lbond")
     omega = 2j * np.pi * np.asarray(freq)
-    return 1 / (BOND_OHM + omega * BOND_H + 1 / (omega * JUNCTION_F))
+    return 1 / (elements["rbond"] + omega * elements["lbond"] + 1 / (omega * elements["cj"]))
 
 
 def supply_paths(header, netlist_path, folder):
@@ -202,20 +218,22 @@ def supply_paths(header, netlist_path, folder):
     if deck.count("* PATHS\n") != 1:
         raise SimulationError("benches/psr_paths.sp does not hold its '* PATHS' line once")
     wiring = (ROOT / "cells" / "rebcon.spice").read_text()
+    runs = {}
     for name, rippled in [*((block, (block,)) for block in PATH_BLOCKS), ("all", PATH_BLOCKS)]:
         text = deck.replace("* PATHS\n", split_supplies(wiring, rippled) + "\n")
         run(text.replace("wrdata paths.txt", f"wrdata paths_{name}.txt"), folder, f"paths_{name}")
         freq, out, supply, x = figures.read(folder, f"paths_{name}.txt", "v(out)", "v(vdd)", "v(in)")
+        runs[name] = (freq, out / supply, x / supply)
         for point in PATH_POINTS_MHZ:
-            gain = measure.at(freq, out / supply, point * 1e6)
-            values[f"{name}_{point}mhz_db"] = measure.db(abs(gain))
+            values[f"{name}_{point}mhz_db"] = measure.db(abs(measure.at(freq, out / supply, point * 1e6)))
 
     run(build(ROOT / "benches" / "ac.sp", header, netlist_path, code=code), folder, "ac")
     ac_freq, transimpedance = figures.read(folder, "ac.txt", "v(out)")
+    freq, total_gain, x_gain = runs["all"]
     for point in PATH_POINTS_MHZ:
         hertz = point * 1e6
-        total = measure.at(freq, out / supply, hertz)
-        x_ripple = measure.at(freq, x / supply, hertz)
+        total = measure.at(freq, total_gain, hertz)
+        x_ripple = measure.at(freq, x_gain, hertz)
         x_path = x_ripple * photodiode_admittance(hertz) * measure.at(ac_freq, transimpedance, hertz)
         values[f"x_{point}mhz_db"] = measure.db(x_ripple)
         values[f"xpath_{point}mhz_db"] = measure.db(x_path)

@@ -1,8 +1,9 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from rebcon import netlist, spice
+from rebcon import bench, netlist, spice
 
 CASES = Path(__file__).parent / "cases"
 
@@ -70,3 +71,22 @@ def test_a_block_without_one_supply_pin_fails():
         split(("tia",), text)
     with pytest.raises(spice.SimulationError):
         split(("tia",), "* no top level\n")
+
+
+# SPICE numbers and the photodiode model that the supply-path split reads
+
+@pytest.mark.parametrize("text, value", [("10", 10.0), ("1n", 1e-9), ("10p", 1e-11), ("10meg", 1e7), ("2.5e-3", 2.5e-3)])
+def test_spice_numbers(text, value):
+    assert bench.spice_number(text) == pytest.approx(value)
+
+
+def test_photodiode_admittance_from_a_model_file():
+    expected = 1 / (20 + 2j * np.pi * 1e8 * 2e-9 + 1 / (2j * np.pi * 1e8 * 5e-12))
+    assert bench.photodiode_admittance(1e8, CASES / "photodiode_model.spice") == pytest.approx(expected)
+
+
+def test_photodiode_model_without_its_bond_wire_is_refused(tmp_path):
+    model = tmp_path / "photodiode.spice"
+    model.write_text(".subckt photodiode pad junction anode\ncj junction anode 5p\n.ends photodiode\n")
+    with pytest.raises(spice.SimulationError):
+        bench.photodiode_admittance(1e8, model)

@@ -5,7 +5,7 @@ benches/records.toml through `signoff sim`, at the tester's trimmed code, nomina
 drawn cells as extracted. Each row ripples one block's own supply pin and holds every other
 block on a quiet supply of the same source resistance; the trim pins follow the rippling
 supply in every row. Gain from the supply to the output in dB. The X path is the ripple at X
-times the photodiode model's series admittance (10 Ohm, 1 nH, 10 pF) times the transimpedance
+times the series admittance of benches/photodiode.spice times the transimpedance
 of the ac deck at the same code; the rest is the complex difference from the whole output.
 
 ## tt
