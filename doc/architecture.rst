@@ -161,8 +161,9 @@ run.
      - under 20 uA over 20 samples at every corner
      - -13.8 to +29.7 uA, 5 of 100 samples outside, all at the fast corners (``op`` bench), not met
    * - X level
-     - a window of 160 mV, 0.24 to 0.40 V
-     - 0.257 (ss_cold) to 0.376 V (ff_hot)
+     - a window of 80 mV, 0.20 to 0.28 V
+     - 0.257 (ss_cold) to 0.376 V (ff_hot), missed at tt, ss_hot and ff_hot: X rises with
+       temperature and supply by design, over 119 mV
    * - boost loop and level-shift servo phase margin
      - at least 55 degrees
      - 86.2 degrees at ff_cold (``loop_local``, the worse of the two; the boost alone keeps more than 100 degrees)

@@ -51,7 +51,7 @@ Every figure below comes from `signoff run signoff/rebcon.toml`, run on 2026-12-
 | eye opening at tt | at least 70% | 92.6% | | met |
 | start-up, 1 us and 100 us ramps | at most 20 us | 8.7 us (ss_hot) | 5.1 to 8.7 | met |
 | saturation margin, every conveyor device (own row) | at least 0 | 50.9 mV (ff_hot) | 50.9 to 97.4 mV | met |
-| X in the dark (own row) | 0.24 to 0.40 V | 0.257 V (ss_cold) | 0.257 to 0.376 | met |
+| X in the dark (own row) | 0.20 to 0.28 V | 0.376 V (ff_hot) | 0.257 to 0.376 | missed at tt, ss_hot and ff_hot |
 | dark current into the TIA, 20 samples (own row) | -20 to 20 uA | 29.7 uA (ff_hot) | -13.8 to 29.7 | missed: 5 of 100 samples, at ff_hot and ff_cold |
 | model bandwidth error (model against transistors) | at most 10% | 4.4% (ss_cold) | 2.9 to 4.4 | met |
 | 1 dB compression, on the model (stretch) | at least 150 uA | 92 uA (ss_cold) | 92 to 166 | missed at four corners |

@@ -126,6 +126,7 @@ Runs named `scratch` are `signoff sim` runs of the project's benches on a scratc
 | bandwidth budget (130 MHz) | 3, not kept | the TIA's input device from 36 to 48 um, for a lower input impedance at Z | 128.6 MHz at ss_cold, but the Z cascode kept 27 mV at ff_hot (same runs) |
 | bandwidth budget (130 MHz) | 4, not kept | the mirror's units 0.13 um long instead of 0.15 | 126.6 MHz at ss_cold, and the nominal dark current rose to 26 uA at ff_hot (same runs) |
 | bandwidth budget (130 MHz) | 5 | a zero in the driver, outside the conveyor: R2's twin and 0.94 pF across the driver's 580 Ohm input resistor, reviewed before it was built | 136.9 MHz at ss_cold, 147.5 at ss_hot, 167 to 190 elsewhere, met (`signoff run`, core extracted); peaking above the 10 MHz value at most 0.75 dB (scratch `ac` runs) |
+| X level (own row) | 5 | the third revision: vref mixes a core copy's rppd drop, the sink line's diode voltage and vdd, so X follows the shunt's degeneration drop and Vdsat | 0.257 to 0.376 V against the 0.20 to 0.28 V window, missed at tt, ss_hot and ff_hot (`signoff run`, core extracted). The window had been widened to 0.24 to 0.40 V in an earlier commit of this revision; the row keeps its 80 mV and stays pending |
 | supply rejection | 10 | the driver's zero (attempt 5 of the bandwidth budget) | tt -3.8, ss_cold -4.0, ss_hot -1.8, ff_cold -6.7, ff_hot -5.7 dB, about 1 dB worse at each corner (`signoff run`, core extracted) |
 
 Supply rejection, analysis of the third revision. The recorded supply paths at tt split the output at 100 MHz into the X path (-4.3 dB, X at -29.3 dB) and the rest (-9.4 dB); at ss_hot they are -2.5 and -5.4 dB. Both are about 1 dB higher than before the driver's zero, which lifts everything that reaches the TIA's output near 100 MHz. X follows the supply at -34 to -37 dB already at 1 MHz, so its path is not a capacitance at X but the level shifter: its source has no cascode, and its drain conductance and its drain junction to a well at vdd push ripple into g, which the follower copies onto X. At 100 MHz the photodiode's 10 pF turns X ripple into current with 6.3 mS, so X must stay near -45 dB for its path alone to be 20 dB down, 15 dB under today. A cascode on that source did not fit the servo's range at 1.08 V (table above). The remaining paths need the level shifter's source on a rail filtered where the room allows, or a level shift that needs no current source from vdd, for example a follower gate driven from a replica-referenced line. Either is a change of topology, which needs its own review. The rest at 100 MHz holds the TIA's and driver's own paths (-23 and -26 dB at tt, budget -40) and what the twins leave at Z.
